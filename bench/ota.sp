@@ -4,24 +4,22 @@ ota loop gain in the integrator network, phi2, phi1 hold and reset
 vdda vdda 0 {vdd}
 vssa vssa 0 0
 
-* one copy of ota, network and comparator for each switch state:
-* 2 = phi2, 1 = phi1 hold, r = int_reset with both phases low
+* one copy of ota, network, comparator and bias block for each switch state, with the
+* switches as the phase generator sets them: 2 = phi2 and phi2e on, 1 = phi1 and phi1e on
+* (hold), r = int_reset with phi1 and phi1e on (first gap of a phase)
 
-* iota from the bias block, 0.5 uA at 27 C, ptat
-bbias2 ibias2 vssa i=0.5u*(temper+273.15)/300.15
-bbias1 ibias1 vssa i=0.5u*(temper+273.15)/300.15
-bbiasr ibiasr vssa i=0.5u*(temper+273.15)/300.15
+* bias blocks, iota sinks the ota's bias current and the divider gives vcm
+xbias2 vbn2 vbc2 ibias2 vcm2 vrst2 vdda vssa bias
+xbias1 vbn1 vbc1 ibias1 vcm1 vrst1 vdda vssa bias
+xbiasr vbnr vbcr ibiasr vcmr vrstr vdda vssa bias
 
-* vcm from a high-impedance divider with its decoupling capacitor (estimate)
-vcm2s vcm2s vssa {vdd/2}
-rcm2 vcm2s vcm2 100k
-ccm2 vcm2 vssa 2p
-vcm1s vcm1s vssa {vdd/2}
-rcm1 vcm1s vcm1 100k
-ccm1 vcm1 vssa 2p
-vcmrs vcmrs vssa {vdd/2}
-rcmr vcmrs vcmr 100k
-ccmr vcmr vssa 2p
+* wire estimates as in the analog top
+cwi2 ibias2 vssa 10f
+cwv2 vcm2 vssa 20f
+cwi1 ibias1 vssa 10f
+cwv1 vcm1 vssa 20f
+cwir ibiasr vssa 10f
+cwvr vcmr vssa 20f
 
 * column and replica lines: 2 pF reservoir and a follower's source resistance (estimate)
 vfront front vssa 1.0
@@ -38,11 +36,11 @@ ccolr colr vssa 2p
 rrepr front repr 100k
 crepr repr vssa 2p
 
-* fbp: the reference mux's switch and vref's source (estimate); in reset the mux is open
+* fbp: the reference mux's switch and vref's source (estimate)
 vref vrefs vssa 0.3
 rfb2 vrefs fbp2 2k
 rfb1 vssa fbp1 2k
-rfbr vssa fbpr 10g
+rfbr vssa fbpr 2k
 
 * switch controls held statically
 vhi hi vssa {vdd}
@@ -72,17 +70,16 @@ xcmp1 out1 vcm1 lo q1 qb1 vdda vssa comparator
 cq1 q1 vssa 20f
 cqb1 qb1 vssa 20f
 
-* reset: rstint on, both phases off
+* reset: rstint, phi1 and phi1e on
 xotar vcmr vgr ar ibiasr vdda vssa ota
 vinjr outr ar dc 0 ac 1
 iinjr vssa outr dc 0 ac 0
-xnetr colr repr fbpr vcmr vgr outr lo hi lo hi lo hi lo hi hi lo vdda vssa integrator_network
+xnetr colr repr fbpr vcmr vgr outr hi lo hi lo lo hi lo hi hi lo vdda vssa integrator_network
 xcmpr outr vcmr lo qr qbr vdda vssa comparator
 cqr qr vssa 20f
 cqbr qbr vssa 20f
 
-* the right plates float in reset, and the sr latches need a side to start from
-.options rshunt=1e12
+* the sr latches need a side to start from
 .nodeset v(q2)={vdd} v(qb2)=0 v(q1)={vdd} v(qb1)=0 v(qr)={vdd} v(qbr)=0
 
 .control

@@ -118,3 +118,13 @@ not built yet, the row says so and the part stands in the open items of the sign
        within 10 % of its operating-point value. It runs a 1 us and a 5 ms ramp and reports the
        worse.
      - startup bench at every corner, scripts/startup.py and its tests.
+   * - R14
+     - The ota bench fed the OTA from a behavioural PTAT current, about 10 % off the bias block's
+       iota at slow_cold and fast_cold, and its reset copy had both phases open, while the phase
+       generator holds phi1 and phi1e on through every gap.
+     - moderate
+     - Each loop-gain copy has its own bias block, whose iota sinks the OTA's bias current and
+       whose divider gives vcm. The reset copy closes int_reset with phi1 and phi1e. The margins
+       moved by at most 2 degrees, almost all from the bias current, and the least is 70.4 degrees
+       (fast_cold, reset).
+     - ota bench at every corner (run E of the README's results).

@@ -17,3 +17,6 @@ Fix
   A 1 TH inductor across Cint gives the DC path (it resonates with Cint below
   1 Hz and the sweep starts at 10 Hz), ``rshunt=1e12`` ties the floating plates,
   and node sets put each latch on one side.
+
+  The reset copy now closes phi1 and phi1e with int_reset, as the phase
+  generator does, so no plate floats and ``rshunt`` is gone.

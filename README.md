@@ -40,7 +40,7 @@ open items are in signoff/pending.
 | curvature | within +-0.8 C (stretch +-0.3 C) | -0.033 to +0.065 C | schematic, typ | D |
 | trim_error | within +-1.5 C at 3 sigma (stretch +-1.0 C) | 0.41 C worst, typ at 85 C; 30 samples at -20, 30 and 85 C | schematic, typ, slow_hot, fast_cold | D |
 | ratio_error | within +-0.2 % at 3 sigma | -0.006 to +0.016 % (30 samples) | schematic, typ; the extracted array is not drawn yet | D |
-| ota_phase_margin | at least 60 deg | 69.2 deg worst (slow_cold); 74.5 typ, 77.0 slow_hot, 71.3 fast_cold; DC gain 91.7 dB or more | schematic, every corner | D |
+| ota_phase_margin | at least 60 deg | 70.4 deg worst (fast_cold, reset); 74.6 typ, 79.1 slow_hot, 71.3 slow_cold; DC gain 91.8 dB or more | schematic, every corner | E |
 | bias_startup | at most 100 us | 7.0 us worst (slow_cold); 3.1 us typ | schematic, every corner | D |
 | count_error_typ | within +-4 counts | +0.04 (phase 1: 80 ones, 79.96 predicted) and +0.44 (phase 2: 61 ones, 60.56 predicted), code 19; modulator offset 0.0 mV (80 of 160 ones) | schematic, typ | D |
 | count_error | within +-4 counts | +1.95 worst (slow_hot, phase 2); slow_hot +0.76 and +1.95, slow_cold +0.52 and +0.83, fast_cold -1.18 and -0.85 | schematic, every corner | D |
@@ -51,6 +51,9 @@ open items are in signoff/pending.
 Run D is `bash .ci/run` (the measurement tests, then `signoff run signoff/pixtherm.toml`) in a
 fresh clone of commit dd6198e with an empty HOME, on 2026-12-21. Its verdict was SIGNOFF OPEN:
 every row it could measure was met, and the rows left open are in signoff/pending.
+
+Run E is `signoff sim signoff/pixtherm.toml ota --corner CORNER` at each of the four corners on
+2026-12-21, on the sources of the commit that feeds the ota bench from the bias block.
 
 The chain's transient takes steps of at most 5 ns, in segments of twelve clock periods (the
 last up to eighteen); where ngspice gives up at a latch's edge, the bench keeps the part before
