@@ -31,29 +31,27 @@ xl2n lin phi2 rep vssa sg13_hv_nmos w=0.3u l=0.45u
 xl2p lin phi2b rep vdda sg13_hv_pmos w=0.3u l=0.4u
 
 * right plate of cin, early phases
-* no dummies: the phi1e and phi2e switches of a plate work at the same level, so
-* their net charge per cycle cancels. With doubled switches and half-size dummies
-* the modulator offset at typ was -0.98 mV, against -0.29 mV with these.
-* minimum to keep charge injection small
+* every right-plate switch works at vcm, where the pmos half's channel charge at 0.55 um equals
+* the nmos half's at 0.3 um (1.03 fC each at typ; the balance width is 0.51 to 0.61 um over the
+* corners), so the charge that a switch takes on closing and leaves on opening cancels
+* minimum, charge injection small
 xr1n rin phi1e vcm vssa sg13_hv_nmos w=0.3u l=0.45u
-* minimum to keep charge injection small
-xr1p rin phi1eb vcm vdda sg13_hv_pmos w=0.3u l=0.4u
-* minimum to keep charge injection small
+* channel charge of the nmos half
+xr1p rin phi1eb vcm vdda sg13_hv_pmos w=0.55u l=0.4u
+* minimum, charge injection small
 xr2n rin phi2e vg vssa sg13_hv_nmos w=0.3u l=0.45u
-* twice the nmos width: its channel charge balances the nmos half's at the virtual ground;
-* at 0.3 um the modulator's offset was about -10 mV, at 0.6 um +0.9 mV in a single slot
-xr2p rin phi2eb vg vdda sg13_hv_pmos w=0.6u l=0.4u
+* channel charge of the nmos half
+xr2p rin phi2eb vg vdda sg13_hv_pmos w=0.55u l=0.4u
 
 * right plate of cfb, early phases
-* minimum to keep charge injection small
+* minimum, charge injection small
 xf1n rfb phi1e vcm vssa sg13_hv_nmos w=0.3u l=0.45u
-* minimum to keep charge injection small
-xf1p rfb phi1eb vcm vdda sg13_hv_pmos w=0.3u l=0.4u
-* minimum to keep charge injection small
+* channel charge of the nmos half
+xf1p rfb phi1eb vcm vdda sg13_hv_pmos w=0.55u l=0.4u
+* minimum, charge injection small
 xf2n rfb phi2e vg vssa sg13_hv_nmos w=0.3u l=0.45u
-* twice the nmos width: its channel charge balances the nmos half's at the virtual ground;
-* at 0.3 um the modulator's offset was about -10 mV, at 0.6 um +0.9 mV in a single slot
-xf2p rfb phi2eb vg vdda sg13_hv_pmos w=0.6u l=0.4u
+* channel charge of the nmos half
+xf2p rfb phi2eb vg vdda sg13_hv_pmos w=0.55u l=0.4u
 
 * reset across cint
 * wide for a low resistance in the loop during reset

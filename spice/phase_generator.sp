@@ -1,28 +1,26 @@
 .subckt phase_generator clk clkb run runb phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb strobe vdda vssa
 
 * phi2 starts a delay after clk rises and ends as clk falls; phi1 ends as clk rises and
-* starts a delay after phi2 has ended. With run low phi2 never starts and phi1 stays on,
-* so the sampling plates are never left floating through a gap
+* starts the same delay after clk falls, once phi2 has ended. With run low phi2 never starts
+* and phi1 stays on, so the sampling plates are never left floating through a gap
 
-* delayed clock, eight stages of about 0.9 ns
+* delayed clock, ten stages of about 0.9 ns; one line sets both non-overlap gaps
 * stages switch in well under a nanosecond: slow ramps into the gates below made the
 * simulator's first step into their edges run the transistor models to NaN
 xclkdelay clkd clk vdda vssa pg_delay
 
 * phi2e = clk and clkd and run
 xphi2e_n phi2e_n clk clkd run vdda vssa pg_nand3
-* drives the right-plate switches, the delay and the late chain
+* drives the right-plate switches and the late chain
 xphi2e phi2e phi2e_n vdda vssa pg_inv wn=0.6u wp=1.2u
-* drives the right-plate pmos and one nand input
+* drives the right-plate pmos
 xphi2eb phi2eb phi2e vdda vssa pg_inv
 
-* phi2e delayed by eight stages holds phi1 off after phi2 ends
-xphi2delay phi2d phi2e vdda vssa pg_delay
-
-* phi1e = not (clk and run) and not phi2e and not phi2d
+* phi1e = not (run and (clk or clkd)) and not phi2
+* waiting for phi2 (late) keeps phi1 off where run falls before clkd does
 xclkrun_n clkrun_n clk run vdda vssa pg_nand2
-xphi2d_n phi2d_n phi2d vdda vssa pg_inv
-xphi1e_n phi1e_n clkrun_n phi2eb phi2d_n vdda vssa pg_nand3
+xclkdrun_n clkdrun_n clkd run vdda vssa pg_nand2
+xphi1e_n phi1e_n clkrun_n clkdrun_n phi2late_n vdda vssa pg_nand3
 * drives the right-plate switches and the late chain
 xphi1e phi1e phi1e_n vdda vssa pg_inv wn=0.6u wp=1.2u
 * drives the right-plate pmos
@@ -39,23 +37,27 @@ xphi2b phi2b phi2e vdda vssa pg_inv wn=0.6u wp=1.2u
 xphi2 phi2 phi2b vdda vssa pg_inv wn=0.6u wp=1.2u
 
 * strobe: the comparator evaluates while clk is low and its latch holds the bit while clk is high
-* it follows the falling edge by two gate delays, where the simulator's steps are still short,
-* and is not gated by run: a bit latched in a gap is never integrated or counted
-* minimum, drives one inverter
-xstrobeb strobeb clkb vdda vssa pg_inv
+* it waits for phi2 (late) to fall and then two delay stages, so that the comparator's kickback
+* never reaches a plate still on the virtual ground and the bit changes in the non-overlap window.
+* it is not gated by run: a bit latched in a gap is never integrated or counted
+xphi2late_n phi2late_n phi2 vdda vssa pg_inv
+xstrobedelay1 strobedelay1 phi2late_n vdda vssa pg_delay_stage
+xstrobedelay2 strobeenable strobedelay1 vdda vssa pg_delay_stage
+xstrobe_n strobe_n clkb strobeenable vdda vssa pg_nand2
 * drives the comparator's tail and precharge gates
-xstrobe strobe strobeb vdda vssa pg_inv wn=0.6u wp=1.2u
+xstrobe strobe strobe_n vdda vssa pg_inv wn=0.6u wp=1.2u
 
 * wire estimates of the local gate outputs
 cw1 clkrun_n vssa 0.5f
 cw2 phi1e_n vssa 0.5f
-cw3 phi2d_n vssa 0.5f
+cw3 clkdrun_n vssa 0.5f
 cw4 phi2e_n vssa 0.5f
-cw5 strobeb vssa 0.5f
+cw5 strobe_n vssa 0.5f
+cw6 phi2late_n vssa 0.5f
 .ends phase_generator
 
 .subckt pg_delay y a vdda vssa
-* eight stages of about 0.9 ns, an even count so that y follows a
+* ten stages of about 0.9 ns, an even count so that y follows a
 xstage1 d1 a vdda vssa pg_delay_stage
 xstage2 d2 d1 vdda vssa pg_delay_stage
 xstage3 d3 d2 vdda vssa pg_delay_stage
@@ -63,7 +65,9 @@ xstage4 d4 d3 vdda vssa pg_delay_stage
 xstage5 d5 d4 vdda vssa pg_delay_stage
 xstage6 d6 d5 vdda vssa pg_delay_stage
 xstage7 d7 d6 vdda vssa pg_delay_stage
-xstage8 y d7 vdda vssa pg_delay_stage
+xstage8 d8 d7 vdda vssa pg_delay_stage
+xstage9 d9 d8 vdda vssa pg_delay_stage
+xstage10 y d9 vdda vssa pg_delay_stage
 .ends pg_delay
 .subckt pg_delay_stage y a vdda vssa
 * long channel and 18 fF for about 0.9 ns
