@@ -2,7 +2,7 @@
 
 * bias input and pmos mirrors
 * long channel keeps the flicker gain of the sources low
-xbias ibias ibias vdda vdda sg13_hv_pmos w=6u l=20u
+xbias ibias ibias vdda vdda sg13_hv_pmos w=2u l=20u
 * 0.25 uA into the nmos diode
 xlegn vbn ibias vdda vdda sg13_hv_pmos w=3u l=20u
 
@@ -51,7 +51,7 @@ xcasn2 out vbn m2 vssa sg13_hv_nmos w=1u l=1u
 * output zero near 5 MHz for phase margin in reset and hold, where the
 * mirror pole would otherwise sit close to the crossover
 * 150 kohm
-xrz out zero vssa rhigh w=0.5u l=51u
+xrz out zero vssa rhigh w=0.5u l=17u
 * 200 fF
 xcz zero vssa cap_cmim w=11.5u l=11.5u
 
