@@ -1,20 +1,24 @@
 #!/usr/bin/env python3
 """Chain bench: the whole analog top on transistors with the controller co-simulated.
 
-DC levels of COL and REP are taken in each DEM state, then a transient runs one
-conversion with short slots from that operating point, and a second transient
-with the integrator's input plate on REP in both phases gives the modulator's
-offset. Figures go to standard output as name = value.
+DC levels of COL and REP are taken in each DEM state. Three transients then run side by
+side from operating points: phase 1 of a conversion with short slots, on through the first
+gap of phase 2; phase 2 alone, from the operating point of its first DEM state with the
+controller replayed through phase 1; and one slot with the integrator's input plate on REP
+in both phases, whose ones and final integrator charge give the modulator's offset. The two
+phases may run apart because the integrator is reset at the start of each phase; the first
+run's levels at the end of phase 2's first gap, against phase 2's DC levels, show that COL and
+REP have settled there. Figures go to standard output as name = value.
 
-Each transient runs in segments of twelve clock periods, the last up to eighteen.
-A segment starts from the node voltages at the end of the last one, and the
-controller model replays the edges and bits seen so far before it takes the
-clock. Where ngspice gives up inside a segment, the part before the last segment
-boundary it passed is kept and the run goes on from there; where it gives up
-before any boundary, the segment is run again with the other integration method
-or shorter steps, up to a fixed number of tries.
+A transient runs in segments that end in the middle of a gap. A segment starts from the node
+voltages at the end of the last one, and the controller model replays the edges and bits seen
+so far before it takes the clock. Where ngspice gives up inside a segment, the part before the
+last quarter period ahead of a falling edge that it passed is kept and the run goes on from
+there; where it gives up before any such point, the segment is run again with the other
+integration method or shorter steps, up to a fixed number of tries.
 """
 
+import collections
 import concurrent.futures
 import math
 import os
@@ -37,16 +41,18 @@ VREF = 0.3
 PERIOD = 488.28125e-9
 START_CYCLE = 2
 PHASE_CYCLES = SLOTS * (SLOT_CYCLES + GAP_CYCLES)
-# the last segment ends this many periods after the last slot's run falls, with the clock high
+# a run ends this many periods after its last slot's run falls, with the clock high
 SEGMENT_TAIL = 4.75
-# segments start and end a quarter period before a falling edge, this many periods apart
-SEGMENT_PERIODS = 12
 # the controller's outputs out of reset: run low, int_reset high, the first unit on
 RESET_OUTPUTS = (0, 1, 1)
 # integration method and maximum step in ns of each try of a segment: a try that ngspice gives
 # up on, with the kit's OSDI transistors at NaN after a latch's regeneration, is followed by
 # one on another path through the same edges
 STEP_TRIES = (("trap", 5.0), ("gear", 5.0), ("trap", 2.0), ("gear", 2.0), ("trap", 1.0), ("gear", 1.0))
+# cint over cin, both of 25 fF units
+CINT_OVER_CIN = 2.0
+# node voltages kept from every segment's grid
+PROBES = ("v(acc)", "v(len)", "v(col)", "v(xdut.rep)", "v(xdut.intout)", "v(xdut.xintegrator.vg)")
 HIERARCHY = ["spice/pixel_bank.sp", "spice/integrator.sp", "spice/reference_mux.sp"]
 BOARD = "bench/pixtherm_bench.sp"
 PHOTODIODE = "bench/photodiode.sp"
@@ -54,6 +60,9 @@ PHOTODIODE = "bench/photodiode.sp"
 
 class BenchError(Exception):
     pass
+
+
+Run = collections.namedtuple("Run", "name log edges means pieces points cpu stops")
 
 
 def dem_states():
@@ -66,36 +75,27 @@ def predicted_count(inputs, slot_cycles=SLOT_CYCLES, vref=VREF):
     return sum(slot_cycles * (0.5 + vin / vref) for vin in inputs)
 
 
-def run_falls(windows):
-    """Clock periods at which run falls at the end of each counted slot."""
+def run_falls(slots):
+    """Clock periods at which run falls at the end of each of those counted slots (0 to 9)."""
     first = START_CYCLE + GAP_CYCLES + SLOT_CYCLES
-    return [first + (GAP_CYCLES + SLOT_CYCLES) * index for index in range(windows)]
+    return [first + (GAP_CYCLES + SLOT_CYCLES) * slot for slot in slots]
 
 
-def run_windows(windows):
-    """(rise, fall) of run in clock periods for each counted slot."""
-    return [(fall - SLOT_CYCLES, fall) for fall in run_falls(windows)]
+def run_windows(slots):
+    """(rise, fall) of run in clock periods for each of those counted slots."""
+    return [(fall - SLOT_CYCLES, fall) for fall in run_falls(slots)]
 
 
-def run_end(windows):
-    """Where a run of that many slots ends, in clock periods."""
-    return run_falls(windows)[-1] + SEGMENT_TAIL
+def segment_ends(start, end):
+    """Where the segments of a run from start to end periods end: a quarter period before the
+    falling edge in the middle of each gap, and at the run's end, with no segment shorter than a
+    gap at either end."""
+    middles = [fall + GAP_CYCLES // 2 + 0.75 for fall in run_falls(range(2 * SLOTS))]
+    return [middle for middle in middles if start + GAP_CYCLES < middle < end - GAP_CYCLES] + [end]
 
 
-def next_boundary(position, end, length=SEGMENT_PERIODS):
-    """Where a segment from position ends: length periods on (the first also to a quarter period
-    before a falling edge), or at the run's end where no more than half a segment would be left."""
-    target = min(position + length + (0.75 if position == 0 else 0), end)
-    return end if end - target <= length / 2 else target
-
-
-def segment_bounds(windows, length=SEGMENT_PERIODS):
-    """(start, end) of each segment in clock periods of a run that no stop cuts short."""
-    end = run_end(windows)
-    bounds = [(0.0, next_boundary(0.0, end, length))]
-    while bounds[-1][1] < end:
-        bounds.append((bounds[-1][1], next_boundary(bounds[-1][1], end, length)))
-    return bounds
+def next_boundary(position, ends):
+    return next(end for end in ends if end > position)
 
 
 def cut_point(start, failure_ns, period=PERIOD):
@@ -129,11 +129,11 @@ def trim_log(text, last_edge, limit_ns):
 
 
 def slot_means(bounds, probes, windows):
-    """Mean input of each slot from the segments' integrals of (col - rep) and of time with run high."""
-    sums = [[0.0, 0.0] for _ in range(windows)]
-    slot_windows = run_windows(windows)
+    """Mean input of each slot from the segments' integrals of (col - rep) and of time with run
+    high; windows are the slots' (rise, fall) in periods."""
+    sums = [[0.0, 0.0] for _ in windows]
     for (start, end), (acc, length) in zip(bounds, probes):
-        slots = [index for index, (rise, fall) in enumerate(slot_windows) if start < fall and rise < end]
+        slots = [index for index, (rise, fall) in enumerate(windows) if start < fall and rise < end]
         if len(slots) > 1:
             raise BenchError(f"the segment from {start} to {end} periods holds more than one slot")
         if slots:
@@ -145,6 +145,33 @@ def slot_means(bounds, probes, windows):
         if length <= 0:
             raise BenchError(f"run was never high in slot {index + 1}")
     return [acc / length for acc, length in sums]
+
+
+def value_at(pieces, position, name):
+    """A probe's value on the grid of the segment that holds position (in periods)."""
+    for start, reached, times, values in pieces:
+        if start <= position <= reached:
+            local = (position - start) * PERIOD
+            index = min(range(len(times)), key=lambda i: abs(times[i] - local))
+            if abs(times[index] - local) > 1e-12:
+                raise BenchError(f"the grid holds no point at {position} periods")
+            return values[name][index]
+    raise BenchError(f"no segment reached {position} periods")
+
+
+def count_ones(edges):
+    """Ones that the controller counted: bits seen at a rising edge with run high."""
+    return sum(bit for bit, run, _, _ in edges.values() if run)
+
+
+def offset_input(ones, cycles, charge_change, vref=VREF):
+    """Input-referred level of a run of cycles from its ones and the change of the voltage
+    across cint (out less vg) over those cycles.
+
+    Each phi2 moves the voltage across cint by (cin vin + cfb vref (1 - 2 bit)) / cint, so the
+    ones give vin to within a count and the charge left on cint gives the rest.
+    """
+    return vref * (ones / cycles - 0.5) + CINT_OVER_CIN * charge_change / cycles
 
 
 def parse_edges(text):
@@ -165,6 +192,14 @@ def replay_text(edges, last):
     lines = [f"{last} {START_CYCLE} {run} {reset} {unit}"]
     lines += [str(edges[index][0]) for index in range(1, last + 1)]
     return "\n".join(lines) + "\n"
+
+
+def zero_edges(last, held):
+    """Edges 1 to last with every bit low, the last with the outputs held: phase 1 replayed for
+    a run of phase 2 alone, whose ones1 is then never used."""
+    edges = {index: (0, 0, 1, 1) for index in range(1, last)}
+    edges[last] = (0,) + tuple(held)
+    return edges
 
 
 def parse_controller(text):
@@ -233,7 +268,8 @@ class Chain:
         return log
 
     def dc_levels(self):
-        """COL and REP levels in each DEM state, with the integrator reset and the clock still."""
+        """COL and REP levels in each DEM state, with the integrator reset and the clock still, and
+        the node voltages where phase 1 starts (clock low) and where phase 2 does (clock high)."""
         first, second = dem_states()
         # a teraohm from every node settles the few nodes that only junctions hold at DC
         lines = self.preamble("chain dc levels", options="method=gear reltol=1e-3 rshunt=1e12")
@@ -251,10 +287,13 @@ class Chain:
                 lines.append("let colv = v(col)")
                 lines.append("let repv = v(xdut.rep)")
                 lines.append(f'echo "level {phase} {slot} col $&colv rep $&repv"')
+        lines.append(f"alter vclock dc = {self.vddd}")
+        lines.append("op")
+        lines.append("write idle2.raw")
         lines += [".endc"]
         log = self.run("levels", lines)
-        values, kinds = spicedata.read_ascii_raw(self.folder / "idle.raw")
-        return parse_levels(log), ic_lines(values, kinds)
+        starts = [ic_lines(*spicedata.read_ascii_raw(self.folder / name)) for name in ("idle.raw", "idle2.raw")]
+        return parse_levels(log), starts
 
     def transient_deck(self, name, initial, bounds, step_ns, top="spice/pixtherm.sp", method="gear",
                        held=RESET_OUTPUTS):
@@ -336,7 +375,8 @@ class Chain:
 
     def piece(self, folder, name, initial, start, target, top, held):
         """Run from start towards target periods. Returns how far the run got, with the log up to
-        there, the node voltages and probes there, CPU seconds, time points and the runs that stopped."""
+        there, the node voltages there, the probes' grid up to there, CPU seconds, time points and
+        the runs that stopped."""
         cpu, points, stops = 0.0, 0, 0
         raw = pathlib.Path(folder) / "end.raw"
         for tries, (method, step_ns) in enumerate(STEP_TRIES, start=1):
@@ -366,34 +406,37 @@ class Chain:
                 raise BenchError(f"{name}: the grid holds no point at {reached} periods")
             if not all(math.isfinite(samples[index]) for samples in values.values()):
                 raise BenchError(f"{name}: the solution at {reached} periods is not finite")
-            probe = (values["v(acc)"][index], values["v(len)"][index])
+            grid = (values["time"][:index + 1], {probe: values[probe][:index + 1] for probe in PROBES})
             last = int(round(reached - 0.75))
             log = trim_log(log, last, local * 1e9)
-            return reached, log, ic_lines(values, kinds, sample=index), probe, cpu, points, stops
+            return reached, log, ic_lines(values, kinds, sample=index), grid, cpu, points, stops
         raise BenchError(f"{name}: ngspice gave up before the first boundary in all {len(STEP_TRIES)} "
                          f"tries; the last is in {kept}")
 
-    def chain_run(self, name, windows, initial, top="spice/pixtherm.sp"):
-        """One transient in segments; returns the logs, mean level of each slot, and the time points,
-        CPU seconds and stopped runs of all its runs."""
+    def chain_run(self, name, slots, initial, start, end, edges=None, top="spice/pixtherm.sp"):
+        """One transient from start to end periods in segments, over the counted slots given (0 to
+        9); edges are the controller's rising edges before start, to be replayed. Returns the run
+        with its log, edges, mean input of each slot, the probes' grid of each segment, and the time
+        points, CPU seconds and stopped runs of all its ngspice runs."""
         folder = self.folder / name
         folder.mkdir(exist_ok=True)
         ngspice_run.write_spiceinit(folder)
         replay = folder / "replay.txt"
         if replay.exists():
             replay.unlink()
-        edges, logs, pieces, probes = {}, [], [], []
+        edges = dict(edges or {})
+        logs, pieces, probes = [], [], []
         points, cpu, stops = 0, 0.0, 0
-        position, end = 0.0, run_end(windows)
+        position, ends = start, segment_ends(start, end)
         while position < end:
-            target = next_boundary(position, end)
+            target = next_boundary(position, ends)
             held = RESET_OUTPUTS
             if position:
                 last = int(round(position - 0.75))
                 replay.write_text(replay_text(edges, last))
                 held = edges[last][1:]
             index = len(pieces)
-            reached, log, initial, probe, seconds, count, failed = self.piece(
+            reached, log, initial, grid, seconds, count, failed = self.piece(
                 folder, f"{name}{index}", initial, position, target, top, held)
             cpu += seconds
             points += count
@@ -402,11 +445,11 @@ class Chain:
                 raise BenchError(f"{name}{index}: the controller's replay did not reach the last segment's state")
             edges.update(parse_edges(log))
             logs.append(log)
-            pieces.append((position, reached))
-            probes.append(probe)
+            pieces.append((position, reached) + grid)
+            probes.append((grid[1]["v(acc)"][-1], grid[1]["v(len)"][-1]))
             position = reached
-        means = slot_means(pieces, probes, windows)
-        return "\n".join(logs), means, points, cpu, stops
+        means = slot_means([piece[:2] for piece in pieces], probes, run_windows(slots))
+        return Run(name, "\n".join(logs), edges, means, pieces, points, cpu, stops)
 
     def offset_top(self):
         """The analog top with the integrator's input plate on REP in both phases."""
@@ -425,15 +468,24 @@ def main():
     ngspice_run.write_spiceinit(folder)
     chain.compile_controller()
 
-    levels, initial = chain.dc_levels()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        conversion = pool.submit(chain.chain_run, "conversion", 2 * SLOTS, initial)
-        offset = pool.submit(chain.chain_run, "offset", SLOTS, initial, chain.offset_top())
-        log, means, points, cpu, stops = conversion.result()
-        offset_log, _, _, offset_cpu, offset_stops = offset.result()
+    levels, (phase_one_start, phase_two_start) = chain.dc_levels()
+    first, second = list(range(SLOTS)), list(range(SLOTS, 2 * SLOTS))
+    # phase 2 starts where the last slot of phase 1 ends; phase 1 runs on to the end of that gap
+    split = run_falls([SLOTS - 1])[0] + 0.75
+    settled = split + GAP_CYCLES - 1
+    held = (0, 1, dem_states()[1][0])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        one = pool.submit(chain.chain_run, "phase1", first, phase_one_start, 0.0, settled)
+        two = pool.submit(chain.chain_run, "phase2", second, phase_two_start, split,
+                          run_falls(second)[-1] + SEGMENT_TAIL, zero_edges(int(split - 0.75), held))
+        offset = pool.submit(chain.chain_run, "offset", [0], phase_one_start, 0.0,
+                             run_falls([0])[0] + SEGMENT_TAIL, None, chain.offset_top())
+        one, two, offset = one.result(), two.result(), offset.result()
 
-    counts = parse_controller(log)
-    offset_ones = parse_phase_one(offset_log)
+    ones = (count_ones(one.edges), count_ones(two.edges))
+    if parse_phase_one(one.log) != ones[0] or parse_controller(two.log)[1] != ones[1]:
+        raise BenchError("the controller's counts differ from the bits it saw with run high")
+    means = one.means + two.means
     for phase in (1, 2):
         inputs = [levels[(phase, slot)][0] - levels[(phase, slot)][1] for slot in range(SLOTS)]
         window = means[(phase - 1) * SLOTS:phase * SLOTS]
@@ -441,18 +493,32 @@ def main():
         print(f"run_input_mv_{phase} = {1e3 * sum(window) / SLOTS:.4f}")
         print(f"predicted_{phase} = {predicted_count(inputs):.3f}")
         print(f"predicted_from_run_{phase} = {predicted_count(window):.3f}")
-        print(f"ones_{phase} = {counts[phase - 1]}")
-    print(f"code = {counts[2]}")
+        print(f"ones_{phase} = {ones[phase - 1]}")
+    print(f"code = {ones[0] - ones[1]}")
+
+    # COL less REP at the end of phase 2's first gap, against its DC level
+    level = value_at(one.pieces, settled, "v(col)") - value_at(one.pieces, settled, "v(xdut.rep)")
+    print(f"gap_settling_mv = {1e3 * (level - levels[(2, 0)][0] + levels[(2, 0)][1]):.4f}")
+
+    # voltage across cint just after the reset opens, and after the slot
+    rise = run_windows([0])[0][0] + 0.25
+    across = [value_at(offset.pieces, position, "v(xdut.intout)")
+              - value_at(offset.pieces, position, "v(xdut.xintegrator.vg)")
+              for position in (rise, offset.pieces[-1][1])]
+    offset_ones = count_ones(offset.edges)
     print(f"offset_ones = {offset_ones}")
-    print(f"offset_mv = {1e3 * VREF * (offset_ones - SLOTS * SLOT_CYCLES / 2) / (SLOTS * SLOT_CYCLES):.3f}")
-    print(f"tran_points = {points}")
-    print(f"tran_cpu_s = {cpu:.1f}")
-    print(f"offset_tran_cpu_s = {offset_cpu:.1f}")
-    # runs that ngspice gave up on, in both transients; their points and CPU are in the figures above
-    print(f"tran_stops = {stops + offset_stops}")
+    print(f"offset_mv = {1e3 * offset_input(offset_ones, SLOT_CYCLES, across[1] - across[0]):.4f}")
+    # the reset's own charge, once a phase, referred to the input of a phase's cycles
+    print(f"reset_offset_mv = {1e3 * CINT_OVER_CIN * across[0] / (SLOTS * SLOT_CYCLES):.4f}")
+
+    print(f"tran_points = {one.points + two.points}")
+    print(f"tran_cpu_s = {one.cpu + two.cpu:.1f}")
+    print(f"offset_tran_cpu_s = {offset.cpu:.1f}")
+    # runs that ngspice gave up on, in all three transients; their points and CPU are in the figures above
+    print(f"tran_stops = {one.stops + two.stops + offset.stops}")
     for phase in (1, 2):
         inputs = [levels[(phase, slot)][0] - levels[(phase, slot)][1] for slot in range(SLOTS)]
-        print(f"count_error = {counts[phase - 1] - predicted_count(inputs):.3f}")
+        print(f"count_error = {ones[phase - 1] - predicted_count(inputs):.3f}")
     return 0
 
 

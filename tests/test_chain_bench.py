@@ -26,24 +26,37 @@ def test_predicted_count_of_known_inputs():
     assert chain.predicted_count([0.036] * 5) == pytest.approx(80 + 19.2)
 
 
-def test_segments_are_twelve_periods_and_the_last_ends_after_the_last_slot():
-    # run falls at 50, 98, ... periods; the last segment ends 4.75 periods after the last fall
-    assert chain.run_falls(3) == [50, 98, 146]
-    assert chain.run_windows(2) == [(18, 50), (66, 98)]
-    bounds = chain.segment_bounds(3)
-    assert bounds[:2] == [(0.0, 12.75), (12.75, 24.75)]
-    assert bounds[-1] == (132.75, 150.75)
-    # every segment but the first starts a quarter period before a falling edge
-    assert all(start % 1 == 0.75 for start, _ in bounds[1:])
-    assert all(end == start for (_, end), (start, _) in zip(bounds, bounds[1:]))
+def test_slots_of_both_phases_follow_one_another():
+    # run falls at 50, 98, ... periods; phase 2's first slot follows a gap after phase 1's last
+    assert chain.run_falls([0, 1, 2]) == [50, 98, 146]
+    assert chain.run_windows([0, 1]) == [(18, 50), (66, 98)]
+    assert chain.run_windows([5]) == [(258, 290)]
 
 
-def test_conversion_segments_cover_both_phases():
-    bounds = chain.segment_bounds(10)
-    assert len(bounds) == 40
-    # phase 2 starts at 242 periods and the controller is done at 482.5
-    assert any(start < 242 < end for start, end in bounds)
-    assert bounds[-1][1] > 482.5
+def test_segments_end_in_the_middle_of_each_gap():
+    # phase 1 runs on to the end of phase 2's first gap, without a short segment at its end
+    assert chain.segment_ends(0.0, 257.75) == [58.75, 106.75, 154.75, 202.75, 257.75]
+    # phase 2 from the end of phase 1's last slot to the controller's done
+    assert chain.segment_ends(242.75, 486.75) == [298.75, 346.75, 394.75, 442.75, 486.75]
+    # a single slot is one segment
+    assert chain.segment_ends(0.0, 54.75) == [54.75]
+    # every end is a quarter period before a falling edge
+    assert all(end % 1 == 0.75 for end in chain.segment_ends(0.0, 486.75))
+
+
+def test_next_boundary_after_a_cut():
+    ends = [58.75, 106.75, 154.75]
+    assert chain.next_boundary(0.0, ends) == 58.75
+    assert chain.next_boundary(58.75, ends) == 106.75
+    assert chain.next_boundary(70.75, ends) == 106.75
+
+
+def test_segments_hold_one_slot_each():
+    ends = chain.segment_ends(0.0, 257.75)
+    bounds = list(zip([0.0] + ends[:-1], ends))
+    windows = chain.run_windows(range(5))
+    for start, end in bounds:
+        assert sum(1 for rise, fall in windows if start < fall and rise < end) == 1
 
 
 def test_slot_means_add_the_segments_of_each_slot():
@@ -51,24 +64,25 @@ def test_slot_means_add_the_segments_of_each_slot():
     bounds = [(0.0, 20.75), (20.75, 40.75), (40.75, 60.75), (60.75, 70.75), (70.75, 80.75),
               (80.75, 90.75), (90.75, 102.75)]
     probes = [(2.0, 1.0), (6.0, 2.0), (0.0, 1.0), (0.0, 0.0), (-1.0, 1.0), (-3.0, 1.0), (-2.0, 2.0)]
-    assert chain.slot_means(bounds, probes, 2) == pytest.approx([2.0, -1.5])
+    windows = chain.run_windows([0, 1])
+    assert chain.slot_means(bounds, probes, windows) == pytest.approx([2.0, -1.5])
     # the same probes in the other order of slots give the other order of means
-    assert chain.slot_means(bounds, probes[3:] + probes[:3], 2) != pytest.approx([2.0, -1.5])
+    assert chain.slot_means(bounds, probes[3:] + probes[:3], windows) != pytest.approx([2.0, -1.5])
 
 
 def test_slot_means_with_run_high_outside_every_slot_fails():
     with pytest.raises(chain.BenchError):
-        chain.slot_means([(0.0, 10.75), (10.75, 60.75)], [(1.0, 1.0), (1.0, 1.0)], 1)
+        chain.slot_means([(0.0, 10.75), (10.75, 60.75)], [(1.0, 1.0), (1.0, 1.0)], chain.run_windows([0]))
 
 
 def test_slot_means_with_a_slot_never_running_fails():
     with pytest.raises(chain.BenchError):
-        chain.slot_means([(0.0, 60.75), (60.75, 102.75)], [(1.0, 1.0), (0.0, 0.0)], 2)
+        chain.slot_means([(0.0, 60.75), (60.75, 102.75)], [(1.0, 1.0), (0.0, 0.0)], chain.run_windows([0, 1]))
 
 
 def test_slot_means_with_a_segment_over_two_slots_fails():
     with pytest.raises(chain.BenchError):
-        chain.slot_means([(0.0, 102.75)], [(1.0, 1.0)], 2)
+        chain.slot_means([(0.0, 102.75)], [(1.0, 1.0)], chain.run_windows([0, 1]))
 
 
 def test_edges_are_read_with_their_outputs():
@@ -82,6 +96,40 @@ def test_replay_lists_every_bit_and_the_last_outputs():
     edges = {1: (1, 0, 1, 1), 2: (0, 0, 1, 1), 3: (1, 1, 0, 2)}
     assert chain.replay_text(edges, 3) == "3 2 1 0 2\n1\n0\n1\n"
     assert chain.replay_text(edges, 2) == "2 2 0 1 1\n1\n0\n"
+
+
+def test_zero_replay_ends_with_the_held_outputs():
+    edges = chain.zero_edges(4, (0, 1, 30))
+    assert chain.replay_text(edges, 4) == "4 2 0 1 30\n0\n0\n0\n0\n"
+    # phase 1 replayed with every bit low counts nothing
+    assert chain.count_ones(edges) == 0
+
+
+def test_ones_are_the_bits_seen_with_run_high():
+    edges = {1: (1, 0, 1, 1), 2: (1, 1, 0, 1), 3: (0, 1, 0, 1), 4: (1, 1, 0, 1), 5: (1, 0, 0, 2)}
+    assert chain.count_ones(edges) == 2
+
+
+def test_offset_from_ones_and_charge():
+    # 16 of 32 ones and no charge left is no offset
+    assert chain.offset_input(16, 32, 0.0) == pytest.approx(0.0)
+    # one count more is vref / 32 = 9.375 mV
+    assert chain.offset_input(17, 32, 0.0) == pytest.approx(0.009375)
+    # 3.2 mV across cint after 32 cycles is 2 * 3.2 / 32 = 0.2 mV at the input, by sign
+    assert chain.offset_input(16, 32, 0.0032) == pytest.approx(0.0002)
+    assert chain.offset_input(16, 32, -0.0032) == pytest.approx(-0.0002)
+
+
+def test_values_are_read_on_the_segment_grid():
+    quarter = chain.PERIOD / 4
+    pieces = [(0.0, 1.75, [0.0, quarter, 2 * quarter, 7 * quarter], {"v(x)": [1.0, 2.0, 3.0, 4.0]}),
+              (1.75, 2.75, [0.0, 2 * quarter, 4 * quarter], {"v(x)": [4.0, 5.0, 6.0]})]
+    assert chain.value_at(pieces, 0.25, "v(x)") == 2.0
+    assert chain.value_at(pieces, 2.25, "v(x)") == 5.0
+    with pytest.raises(chain.BenchError):
+        chain.value_at(pieces, 1.0, "v(x)")
+    with pytest.raises(chain.BenchError):
+        chain.value_at(pieces, 3.75, "v(x)")
 
 
 def test_replay_with_a_missing_edge_fails():
