@@ -3,23 +3,38 @@ CORNER  ?= typ
 BENCH   ?= chain
 VENV    ?= build/venv
 PYTHON  ?= $(VENV)/bin/python
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all chain sim test pytest signoff pending budget venv lock clean
+.PHONY: all chain sim test pytest signoff pending budget venv lock clean layout layout_png
 
 all: test
 
 # one conversion of the whole chain at the typical corner, controller co-simulated
-chain:
+chain: layout
 	signoff sim $(CONFIG) chain --corner typ
 
 # any bench at one corner while designing: make sim BENCH=ota CORNER=slow_cold
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the project's test command: measurement tests, then the whole sign-off, then the open items
-test: pytest
+# the project's test command: measurement tests, then the whole sign-off of the IP and of the
+# drawn bias array, then the open items
+test: pytest layout
 	status=0; signoff run $(CONFIG) || status=$$?; \
+	signoff run signoff/bias_array.toml || status=$$?; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# the bias array's GDS, drawn by Magic from the kit's device generators
+layout:
+	rm -f build/layout/bias_array.gds
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias_array.tcl </dev/null >build/layout/magic.log 2>&1
+	@test -s build/layout/bias_array.gds || { tail -n 20 build/layout/magic.log; echo "layout: magic wrote no GDS"; exit 1; }
+
+# the picture in doc/, from the built GDS; commit layout/ first so that its caption names the commit
+layout_png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/bias_array.gds doc/bias_array_layout.png
 
 venv: $(VENV)/bin/pytest
 
@@ -30,7 +45,7 @@ $(VENV)/bin/pytest:
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 pending:

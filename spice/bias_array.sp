@@ -35,19 +35,4 @@ xd6 vdda vssa c6 vssa sg13_hv_nmos w=1u l=0.5u
 xcc col vssa cap_cmim w=36.5u l=36.5u
 xcr rep vssa cap_cmim w=36.5u l=36.5u
 
-* wire estimates
-cwm1 m1 vssa 2f
-cwm2 m2 vssa 2f
-cwm3 m3 vssa 2f
-cwm4 m4 vssa 2f
-cwm5 m5 vssa 2f
-cwm6 m6 vssa 2f
-cwc1 c1 vssa 3f
-cwc2 c2 vssa 3f
-cwc3 c3 vssa 3f
-cwc4 c4 vssa 3f
-cwc5 c5 vssa 3f
-cwc6 c6 vssa 3f
-cwcol col vssa 20f
-cwrep rep vssa 20f
 .ends bias_array
