@@ -31,15 +31,16 @@ sg13g2_stdcell at 1.2 V (1.08 to 1.32 V), at 2.048 MHz with a 300 mV reference f
 ## Results
 
 Figures are from the schematic (kit transistors, junction areas from the kit's wrappers, estimated
-wire loads) at the typical corner unless the row says otherwise. Nothing is extracted yet, and the
-real-number model does not exist yet. Only `SIGNOFF PASS` from `signoff run` signs the IP off; the
+wire loads) at the typical corner unless the row says otherwise. Nothing was extracted in run D.
+The bias array has been drawn since (reference manual, 'Bias array layout'), and every bench that
+holds it now simulates its extracted netlist. The real-number model does not exist yet. Only `SIGNOFF PASS` from `signoff run` signs the IP off; the
 open items are in signoff/pending.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
 | curvature | within +-0.8 C (stretch +-0.3 C) | -0.033 to +0.065 C | schematic, typ | D |
 | trim_error | within +-1.5 C at 3 sigma (stretch +-1.0 C) | 0.41 C worst, typ at 85 C; 30 samples at -20, 30 and 85 C | schematic, typ, slow_hot, fast_cold | D |
-| ratio_error | within +-0.2 % at 3 sigma | -0.006 to +0.016 % (30 samples) | schematic, typ; the extracted array is not drawn yet | D |
+| ratio_error | within +-0.2 % at 3 sigma | -0.006 to +0.016 % (30 samples); drawn array -0.006 to +0.0175 % | schematic, typ (D); extracted array, typ (L) | D, L |
 | ota_phase_margin | at least 60 deg | 69.2 deg worst (slow_cold); 74.5 typ, 77.0 slow_hot, 71.3 fast_cold; DC gain 91.7 dB or more | schematic, every corner | D |
 | bias_startup | at most 100 us | 7.0 us worst (slow_cold); 3.1 us typ | schematic, every corner | D |
 | count_error_typ | within +-4 counts | +0.04 (phase 1: 80 ones, 79.96 predicted) and +0.44 (phase 2: 61 ones, 60.56 predicted), code 19; modulator offset 0.0 mV (80 of 160 ones) | schematic, typ | D |
@@ -51,6 +52,11 @@ open items are in signoff/pending.
 Run D is `bash .ci/run` (the measurement tests, then `signoff run signoff/pixtherm.toml`) in a
 fresh clone of commit dd6198e with an empty HOME, on 2026-12-21. Its verdict was SIGNOFF OPEN:
 every row it could measure was met, and the rows left open are in signoff/pending.
+
+Run L is `signoff run signoff/bias_array.toml -j 2` (SIGNOFF PASS in 170 s on two cores: no DRC
+violation, LVS match, ratio row on the extracted array alone) and `signoff sim
+signoff/pixtherm.toml ratio --corner typ -j 2`, both on commit cb08bf6, on 2026-12-21. The
+whole sign-off of the IP has not been run since the array was drawn.
 
 The chain's transient takes steps of at most 5 ns, in segments of twelve clock periods (the
 last up to eighteen); where ngspice gives up at a latch's edge, the bench keeps the part before
@@ -65,7 +71,9 @@ The whole run took 37 minutes, 33 of them in the chain, whose typ corner finishe
 The project needs `signoff`, the sign-off command that judges every row of the specification
 (`signoff run signoff/pixtherm.toml`); it is installed on the design machines and is not part of
 this repository. It also needs ngspice 45 with OSDI and XSPICE (d_cosim), Icarus Verilog 13, the IHP
-SG13G2 kit under `$PDK_ROOT`, GNU make, patch and Python 3 with NumPy.
+SG13G2 kit under `$PDK_ROOT`, GNU make, patch and Python 3 with NumPy. The bias array's layout
+needs Magic 8.3 with the kit's Magic files, and its picture KLayout's Python module (the Python
+in `$PYTHON_EXE`).
 
 ## Use
 
@@ -74,10 +82,12 @@ Two commands do all the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make chain` | the main job: one conversion of the whole chain on transistors at the typical corner, controller co-simulated, printing both phase counts and the code |
-| `make test` | the measurement tests (pytest), then the whole sign-off, then the open items; `.ci/run` calls it |
+| `make test` | the measurement tests (pytest), the bias array's layout, then the whole sign-off of the IP and of the drawn array, then the open items; `.ci/run` calls it |
 
 While designing, `make sim BENCH=ota CORNER=slow_cold` runs one bench at one corner, and
-`make budget` prints the error budget from the last sign-off run's logs.
+`make budget` prints the error budget from the last sign-off run's logs. `make layout` draws the
+bias array's GDS under build/layout (make chain, sim, signoff and test do this first, because the
+benches simulate the extracted array), and `make layout_png` redraws its picture in doc/.
 
 ## Repository
 
@@ -85,8 +95,9 @@ While designing, `make sim BENCH=ota CORNER=slow_cold` runs one bench at one cor
 |---|---|
 | spice/ | one block a file: pixel, pixel_bank, bias_array, bias, ota, integrator, comparator, phase_generator, reference_mux, level_up, level_down and the analog top pixtherm |
 | bench/ | ngspice decks and command benches of the specification's rows, the board around the top, the photodiode bench model and the controller's co-simulation wrapper |
+| layout/ | the bias array's layout, a Magic Tcl script on the kit's device generators |
 | rtl/ | the controller in SystemVerilog |
-| scripts/ | error budget, trim, stand-in quantizer and the benches' measurements |
-| signoff/ | the sign-off configuration, the locked limits and the open items |
+| scripts/ | error budget, trim, stand-in quantizer, the benches' measurements and the layout picture |
+| signoff/ | the sign-off configurations of the IP and of the drawn bias array, the locked limits and the open items |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the design review and one note for each design failure met |
+| doc/ | the design review, the bias array's layout with its picture, and one note for each design failure met |
