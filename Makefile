@@ -4,7 +4,14 @@ BENCH   ?= chain
 VENV    ?= build/venv
 PYTHON  ?= $(VENV)/bin/python
 
-.PHONY: all chain sim test pytest signoff pending budget venv lock clean
+CROSSINGS_CONFIG  := bench/crossings.toml
+CROSSINGS_OUT     := build/crossings
+CROSSINGS_CORNERS := slow_cold fast_hot_low slow_cold_bcs fast_cold_wcs typ slow_hot fast_cold
+# the clock path (level_up, phase_generator, level_down, reference_mux) has no bench
+# here yet: its timing bench joins this list, and bench/crossings.toml, when it lands
+CROSSINGS_BENCHES := startup ota frontend comparator
+
+.PHONY: all chain sim test pytest signoff pending budget venv lock clean crossings
 
 all: test
 
@@ -42,6 +49,21 @@ lock:
 
 budget:
 	python3 scripts/budget.py $(wildcard build/signoff/pixtherm/spec/*/*/run.log)
+
+# each block's shortest bench at the crossings and the locked corners, outside CI,
+# two simulations at a time; the table goes to build/crossings/table.rst
+crossings:
+	rm -rf $(CROSSINGS_OUT)
+	mkdir -p $(CROSSINGS_OUT)
+	{ echo "command: make crossings"; date -u "+date: %Y-%m-%d %H:%M UTC"; \
+	  echo "sources: $$(git describe --always --dirty --abbrev=12)"; } > $(CROSSINGS_OUT)/run.txt
+	status=0; \
+	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) -j 2 --out $(CROSSINGS_OUT) \
+	  --corner $$(echo $(CROSSINGS_CORNERS) | tr ' ' ,) > $(CROSSINGS_OUT)/sim.log 2>&1 || status=$$?; \
+	echo "signoff sim: exit $$status" >> $(CROSSINGS_OUT)/run.txt; \
+	python3 scripts/crossings.py $(CROSSINGS_OUT) --corners $(CROSSINGS_CORNERS) \
+	  --benches $(CROSSINGS_BENCHES) > $(CROSSINGS_OUT)/table.rst || status=1; \
+	cat $(CROSSINGS_OUT)/run.txt $(CROSSINGS_OUT)/table.rst; exit $$status
 
 clean:
 	rm -rf build

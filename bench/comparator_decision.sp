@@ -1,13 +1,16 @@
-comparator decision time and energy at 1 mV
+comparator decision time and energy at 1 mV beyond its trip point
+
+.param centre=0
 
 vdda vdda 0 {vdd}
 vssa vssa 0 0
 
-* inputs near vcm, +1 mV then -1 mV then +1 mV, changed while strobe is low
+* inputs near vcm: centre, then +1 mV, -1 mV and +1 mV about it, changed while strobe is low
 vcm cm vssa {vdd/2}
+vcentre c vssa {centre/2}
 vdiff d vssa pwl(0 0.5m 480n 0.5m 490n -0.5m 968n -0.5m 978n 0.5m)
-binp inp0 vssa v=v(cm)+v(d)
-binn inn0 vssa v=v(cm)-v(d)
+binp inp0 vssa v=v(cm)+v(c)+v(d)
+binn inn0 vssa v=v(cm)-v(c)-v(d)
 rinp inp0 inp 100k
 rinn inn0 inn 100k
 cinp inp vssa 100f
@@ -27,7 +30,35 @@ cqb qb vssa 20f
 * the default charge tolerance (10 fC) is above the charges here
 .options method=gear reltol=1e-4 chgtol=1e-16
 .control
+* trip point by bisection on the first decision, within +-20 mV to 0.08 mV. The input
+* pair is skewed on purpose (about 7 mV), so 1 mV about zero never flips the latch.
+* The first strobe sees centre + 1 mV.
+set lowv = -0.02
+set highv = 0.02
+repeat 9
+  let mid = ($lowv + $highv)/2
+  let shift = mid - 1m
+  set midv = "$&mid"
+  set shiftv = "$&shift"
+  alterparam centre=$shiftv
+  reset
+  tran 0.1n 170n
+  meas tran bit find v(q) at=165n
+  let half = v(vdda)[0]/2
+  if bit gt half
+    set highv = $midv
+  else
+    set lowv = $midv
+  end
+end
+let trip = ($lowv + $highv)/2
+set tripv = "$&trip"
+
+* +1, -1 and +1 mV about the trip point
+alterparam centre=$tripv
+reset
 tran 0.1n 1.5u
+let trip_mv = $tripv*1e3
 let half = v(vdda)[0]/2
 meas tran strobe1 when v(strobe)=$&half rise=1
 meas tran q1 when v(q)=$&half rise=1
@@ -48,6 +79,6 @@ end
 meas tran charge integ i(vsup) from=0.2u to=1.4648u
 let energy_pj = charge*v(vdda)[0]/3*1e12
 let power_uw = energy_pj*2.048
-print up1 down up2 decision_ns energy_pj power_uw
+print trip_mv up1 down up2 decision_ns energy_pj power_uw
 .endc
 .end

@@ -1,0 +1,90 @@
+import pathlib
+import shutil
+import subprocess
+import sys
+
+import crossings
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "crossings"
+SCRIPT = ROOT / "scripts" / "crossings.py"
+
+
+def run(folder, corners, benches):
+    command = [sys.executable, str(SCRIPT), str(folder), "--corners", *corners, "--benches", *benches]
+    return subprocess.run(command, capture_output=True, text=True)
+
+
+def row(text, label):
+    lines = text.splitlines()
+    start = lines.index(f"     - {label}")
+    cells = []
+    for line in lines[start + 1:]:
+        if not line.startswith("     - "):
+            break
+        cells.append(line[len("     - "):])
+    return cells
+
+
+def test_each_corner_in_its_own_column():
+    result = run(CASES, ["typ", "slow_cold"], ["ota"])
+    assert result.returncode == 0, result.stderr
+    assert row(result.stdout, "least phase margin (deg)") == ["74.48", "69.2"]
+    assert row(result.stdout, "DC gain (dB)") == ["97.21", "91.7"]
+
+
+def test_corner_order_follows_the_arguments():
+    result = run(CASES, ["slow_cold", "typ"], ["ota"])
+    assert row(result.stdout, "least phase margin (deg)") == ["69.2", "74.48"]
+
+
+def test_several_values_give_their_span_in_either_order():
+    assert crossings.cell([0.5, -0.2]) == "-0.2 to 0.5"
+    assert crossings.cell([-0.2, 0.5]) == "-0.2 to 0.5"
+    assert crossings.cell([7.217]) == "7.217"
+
+
+def test_bench_left_out_is_marked_not_run():
+    result = run(CASES, ["typ"], ["ota"])
+    assert row(result.stdout, "trip point (mV)") == ["not run"]
+    assert row(result.stdout, "strobe after phi2 (ns)") == ["not run"]
+
+
+def test_ngspice_print_and_meas_lines_are_read():
+    result = run(CASES, ["typ"], ["comparator"])
+    assert result.returncode == 0, result.stderr
+    assert row(result.stdout, "trip point (mV)") == ["6.104"]
+    assert row(result.stdout, "decision at 1 mV (ns)") == ["1.293"]
+
+
+def test_unparsed_figure_fails():
+    result = run(CASES, ["typ", "slow_cold"], ["comparator"])
+    assert result.returncode == 1
+    assert row(result.stdout, "decision at 1 mV (ns)") == ["1.293", "no figure"]
+    assert "decision at 1 mV (ns) at slow_cold printed no figure" in result.stderr
+
+
+def test_missing_run_folder_of_a_bench_fails(tmp_path):
+    shutil.copytree(CASES, tmp_path / "out")
+    shutil.rmtree(tmp_path / "out" / "spec" / "comparator" / "typ")
+    result = run(tmp_path / "out", ["typ"], ["ota", "comparator"])
+    assert result.returncode == 1
+    assert row(result.stdout, "trip point (mV)") == ["no figure"]
+
+
+def test_corner_that_was_not_run_fails():
+    result = run(CASES, ["typ", "fast_cold"], ["ota"])
+    assert result.returncode == 1
+    assert row(result.stdout, "least phase margin (deg)") == ["74.48", "no figure"]
+
+
+def test_folder_without_runs_fails(tmp_path):
+    result = run(tmp_path, ["typ"], ["ota"])
+    assert result.returncode == 2
+    assert result.stdout == ""
+
+
+def test_unknown_bench_fails():
+    result = run(CASES, ["typ"], ["ota", "chain"])
+    assert result.returncode == 2
+    assert "chain" in result.stderr
