@@ -58,10 +58,10 @@ crossings:
 	{ echo "command: make crossings"; date -u "+date: %Y-%m-%d %H:%M UTC"; \
 	  echo "sources: $$(git describe --always --dirty --abbrev=12)"; } > $(CROSSINGS_OUT)/run.txt
 	status=0; \
-	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) -j 2 --out $(CROSSINGS_OUT) \
+	signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) -j 2 --out $(CROSSINGS_OUT)/runs \
 	  --corner $$(echo $(CROSSINGS_CORNERS) | tr ' ' ,) > $(CROSSINGS_OUT)/sim.log 2>&1 || status=$$?; \
 	echo "signoff sim: exit $$status" >> $(CROSSINGS_OUT)/run.txt; \
-	python3 scripts/crossings.py $(CROSSINGS_OUT) --corners $(CROSSINGS_CORNERS) \
+	python3 scripts/crossings.py $(CROSSINGS_OUT)/runs --corners $(CROSSINGS_CORNERS) \
 	  --benches $(CROSSINGS_BENCHES) > $(CROSSINGS_OUT)/table.rst || status=1; \
 	cat $(CROSSINGS_OUT)/run.txt $(CROSSINGS_OUT)/table.rst; exit $$status
 
