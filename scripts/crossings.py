@@ -3,7 +3,7 @@
 
 Reads the figures that the benches printed (name = value lines of run.log and
 post.log) from the run folders that `signoff sim --out FOLDER` leaves under
-FOLDER/spec/BENCH/CORNER, and writes them as an reStructuredText list-table, one
+FOLDER/spec/BENCH/CORNER, and writes them as a reStructuredText simple table, one
 row a figure and one column a corner.
 """
 
@@ -18,13 +18,11 @@ FIGURES = (
     ("bias", "startup", "delay_us", "start-up delay (us)"),
     ("bias", "startup", "unit_current_na", "unit current (nA)"),
     ("ota", "ota", "phase_margin_deg", "least phase margin (deg)"),
-    ("ota", "ota", "pm_reset_deg", "phase margin in reset (deg)"),
     ("ota", "ota", "ugf_reset_mhz", "crossover in reset (MHz)"),
     ("ota", "ota", "dc_gain_db", "DC gain (dB)"),
     ("pixel, pixel_bank, bias_array", "frontend", "slope_uv_per_k", "delta-V slope (uV/K)"),
     ("pixel, pixel_bank, bias_array", "frontend", "curvature_c", "curvature (C)"),
     ("pixel, pixel_bank, bias_array", "frontend", "col_phase2_v", "column level at 4I (V)"),
-    ("pixel, pixel_bank, bias_array", "frontend", "rep_phase1_v", "replica level (V)"),
     ("comparator", "comparator", "trip_mv", "trip point (mV)"),
     ("comparator", "comparator", "decision_ns", "decision at 1 mV (ns)"),
     ("integrator", "modulator", "offset_mv", "modulator offset (mV)"),
@@ -63,8 +61,8 @@ def cell(values):
         return "no figure"
     low, high = min(values), max(values)
     if low == high:
-        return f"{low:.4g}"
-    return f"{low:.4g} to {high:.4g}"
+        return f"{low:.3g}"
+    return f"{low:.3g} to {high:.3g}"
 
 
 def collect(folder, corners, benches):
@@ -80,15 +78,18 @@ def collect(folder, corners, benches):
     return rows
 
 
-def list_table(corners, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    lines.append("   * - block")
-    lines.append("     - figure")
-    lines.extend(f"     - {corner}" for corner in corners)
-    for block, label, cells in rows:
-        lines.append(f"   * - {block}")
-        lines.append(f"     - {label}")
-        lines.extend(f"     - {text}" for text in cells)
+def simple_table(corners, rows):
+    """reStructuredText simple table; cells are separated by at least two spaces."""
+    table = [["block", "figure", *corners]] + [[block, label, *cells] for block, label, cells in rows]
+    widths = [max(len(line[i]) for line in table) for i in range(len(table[0]))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(cells):
+        return "  ".join(text.ljust(width) for text, width in zip(cells, widths)).rstrip()
+
+    lines = [rule, line(table[0]), rule]
+    lines.extend(line(cells) for cells in table[1:])
+    lines.append(rule)
     return "\n".join(lines) + "\n"
 
 
@@ -107,7 +108,7 @@ def main(argv):
         raise CollectError(f"no figures are listed for bench {', '.join(unknown)}")
 
     rows = collect(args.folder, args.corners, args.benches)
-    sys.stdout.write(list_table(args.corners, rows))
+    sys.stdout.write(simple_table(args.corners, rows))
     empty = [f"{label} at {corner}" for _, label, cells in rows
              for corner, text in zip(args.corners, cells) if text == "no figure"]
     for item in empty:

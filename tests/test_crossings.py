@@ -16,32 +16,37 @@ def run(folder, corners, benches):
 
 
 def row(text, label):
-    lines = text.splitlines()
-    start = lines.index(f"     - {label}")
-    cells = []
-    for line in lines[start + 1:]:
-        if not line.startswith("     - "):
-            break
-        cells.append(line[len("     - "):])
-    return cells
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.split("  ") if cell.strip()]
+        if len(cells) > 1 and cells[1] == label:
+            return cells[2:]
+    raise AssertionError(f"no row {label}")
+
+
+def test_table_is_a_simple_table_with_a_header():
+    result = run(CASES, ["typ", "slow_cold"], ["ota"])
+    lines = result.stdout.splitlines()
+    assert lines[0] == lines[2] == lines[-1]
+    assert set(lines[0]) == {"=", " "}
+    assert lines[1].split() == ["block", "figure", "typ", "slow_cold"]
 
 
 def test_each_corner_in_its_own_column():
     result = run(CASES, ["typ", "slow_cold"], ["ota"])
     assert result.returncode == 0, result.stderr
-    assert row(result.stdout, "least phase margin (deg)") == ["74.48", "69.2"]
-    assert row(result.stdout, "DC gain (dB)") == ["97.21", "91.7"]
+    assert row(result.stdout, "least phase margin (deg)") == ["74.5", "69.2"]
+    assert row(result.stdout, "DC gain (dB)") == ["97.2", "91.7"]
 
 
 def test_corner_order_follows_the_arguments():
     result = run(CASES, ["slow_cold", "typ"], ["ota"])
-    assert row(result.stdout, "least phase margin (deg)") == ["69.2", "74.48"]
+    assert row(result.stdout, "least phase margin (deg)") == ["69.2", "74.5"]
 
 
 def test_several_values_give_their_span_in_either_order():
     assert crossings.cell([0.5, -0.2]) == "-0.2 to 0.5"
     assert crossings.cell([-0.2, 0.5]) == "-0.2 to 0.5"
-    assert crossings.cell([7.217]) == "7.217"
+    assert crossings.cell([7.217]) == "7.22"
 
 
 def test_bench_left_out_is_marked_not_run():
@@ -53,14 +58,14 @@ def test_bench_left_out_is_marked_not_run():
 def test_ngspice_print_and_meas_lines_are_read():
     result = run(CASES, ["typ"], ["comparator"])
     assert result.returncode == 0, result.stderr
-    assert row(result.stdout, "trip point (mV)") == ["6.104"]
-    assert row(result.stdout, "decision at 1 mV (ns)") == ["1.293"]
+    assert row(result.stdout, "trip point (mV)") == ["6.1"]
+    assert row(result.stdout, "decision at 1 mV (ns)") == ["1.29"]
 
 
 def test_unparsed_figure_fails():
     result = run(CASES, ["typ", "slow_cold"], ["comparator"])
     assert result.returncode == 1
-    assert row(result.stdout, "decision at 1 mV (ns)") == ["1.293", "no figure"]
+    assert row(result.stdout, "decision at 1 mV (ns)") == ["1.29", "no figure"]
     assert "decision at 1 mV (ns) at slow_cold printed no figure" in result.stderr
 
 
@@ -75,7 +80,7 @@ def test_missing_run_folder_of_a_bench_fails(tmp_path):
 def test_corner_that_was_not_run_fails():
     result = run(CASES, ["typ", "fast_cold"], ["ota"])
     assert result.returncode == 1
-    assert row(result.stdout, "least phase margin (deg)") == ["74.48", "no figure"]
+    assert row(result.stdout, "least phase margin (deg)") == ["74.5", "no figure"]
 
 
 def test_folder_without_runs_fails(tmp_path):
