@@ -7,8 +7,9 @@ PYTHON  ?= $(VENV)/bin/python
 CROSSINGS_CONFIG  := bench/crossings.toml
 CROSSINGS_OUT     := build/crossings
 CROSSINGS_CORNERS := slow_cold fast_hot_low slow_cold_bcs fast_cold_wcs typ slow_hot fast_cold
-# the clock path (level_up, phase_generator, level_down, reference_mux) has no bench
-# here yet: its timing bench joins this list, and bench/crossings.toml, when it lands
+# clock path (level_up, phase_generator, level_down, reference_mux): its timing bench
+# is added here once it is a bench of the sign-off configuration. The integrator's
+# modulator bench is left out because it ran over 20 CPU minutes at typ alone.
 CROSSINGS_BENCHES := startup ota frontend comparator
 
 .PHONY: all chain sim test pytest signoff pending budget venv lock clean crossings

@@ -31,7 +31,7 @@ cqb qb vssa 20f
 .options method=gear reltol=1e-4 chgtol=1e-16
 .control
 * trip point by bisection on the first decision, within +-20 mV to 0.08 mV. The input
-* pair is skewed on purpose (about 7 mV), so 1 mV about zero never flips the latch.
+* pair is skewed on purpose (5 to 8 mV), so 1 mV about zero never flips the latch.
 * The first strobe sees centre + 1 mV.
 set lowv = -0.02
 set highv = 0.02

@@ -77,7 +77,9 @@ Two commands do all the set-up on a fresh machine:
 | `make test` | the measurement tests (pytest), then the whole sign-off, then the open items; `.ci/run` calls it |
 
 While designing, `make sim BENCH=ota CORNER=slow_cold` runs one bench at one corner, and
-`make budget` prints the error budget from the last sign-off run's logs.
+`make budget` prints the error budget from the last sign-off run's logs. `make crossings` runs each
+block's shortest bench at the crossings of process, supply, temperature and passives, outside
+CI; doc/crossings.rst has its corners and results.
 
 ## Repository
 
