@@ -91,6 +91,9 @@ While designing, `make sim BENCH=ota CORNER=slow_cold` runs one bench at one cor
 `make budget` prints the error budget from the last sign-off run's logs. `make layout` draws the
 bias array's GDS under build/layout (make chain, sim, signoff and test do this first, because the
 benches simulate the extracted array), and `make layout_png` redraws its picture in doc/.
+`make crossings` runs each
+block's shortest bench at the crossings of process, supply, temperature and passives, outside
+CI; doc/crossings.rst has its corners and results.
 
 ## Repository
 
