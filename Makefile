@@ -9,10 +9,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CROSSINGS_CONFIG  := bench/crossings.toml
 CROSSINGS_OUT     := build/crossings
 CROSSINGS_CORNERS := slow_cold fast_hot_low slow_cold_bcs fast_cold_wcs typ slow_hot fast_cold
-# clock path (level_up, phase_generator, level_down, reference_mux): its timing bench
-# is added here once it is a bench of the sign-off configuration. The integrator's
-# modulator bench is left out because it ran over 20 CPU minutes at typ alone.
-CROSSINGS_BENCHES := startup ota frontend comparator
+# the timing bench holds the clock path (level_up, phase_generator, level_down,
+# reference_mux) and the integrator; the integrator's own modulator bench is left out
+# because it ran over 20 CPU minutes at typ alone
+CROSSINGS_BENCHES := startup ota frontend comparator timing
 
 .PHONY: all chain sim test pytest signoff pending budget venv lock clean layout layout_png crossings
 
@@ -68,7 +68,7 @@ budget:
 
 # each block's shortest bench at the crossings and the locked corners, outside CI,
 # two simulations at a time; the table goes to build/crossings/table.rst
-crossings:
+crossings: layout
 	rm -rf $(CROSSINGS_OUT)
 	mkdir -p $(CROSSINGS_OUT)
 	{ echo "command: make crossings"; date -u "+date: %Y-%m-%d %H:%M UTC"; \

@@ -25,13 +25,12 @@ FIGURES = (
     ("pixel, pixel_bank, bias_array", "frontend", "col_phase2_v", "column level at 4I (V)"),
     ("comparator", "comparator", "trip_mv", "trip point (mV)"),
     ("comparator", "comparator", "decision_ns", "decision at 1 mV (ns)"),
-    ("integrator", "modulator", "offset_mv", "modulator offset (mV)"),
-    ("integrator", "modulator", "input2_mv", "converted 36 mV step (mV)"),
     ("clock path", "timing", "strobe_after_phi2_ns", "strobe after phi2 (ns)"),
     ("clock path", "timing", "bit_before_phi1e_ns", "bit before phi1e (ns)"),
+    ("integrator", "timing", "residual_pct", "phi2 residual by sign (%)"),
 )
 
-LOGS = ("run.log", "post.log")
+LOGS = ("run.log", "post.log", "command.log")
 
 
 class CollectError(Exception):
