@@ -1,11 +1,11 @@
-bias start-up from a supply ramp
+bias start-up from a supply ramp and from the dead state
 .include spice/pixel_bank.sp
 .include bench/photodiode.sp
 .options method=gear reltol=1e-4
 
-* supply ramp from zero after 1 us, its length set by ramp
-.param ramp=1u
-vdda vdda 0 dc {vdd} pwl(0 0 1u 0 {1u + ramp} {vdd})
+* supply ramp from zero after 1 us, its length set by ramp; with dead=1 it stands at vdd
+.param ramp=1u dead=0 col_level=0 rep_level=0
+vdda vdda 0 dc {vdd} pwl(0 {dead*vdd} 1u {dead*vdd} {1u + ramp} {vdd})
 
 xbias vbn vbc iota vcm vrst vdda 0 bias
 * ota input branch on iota, bench estimate of its load
@@ -52,6 +52,15 @@ roff3 vdda off3 5k
 roff4 vdda off4 5k
 roff5 vdda off5 5k
 
+* dead state at full supply, held through the operating point and released at t = 0: no
+* current in the core or its outputs, and the sense node low as the running core leaves it,
+* so the start-up must raise its own kick. The lines are held at their operating levels
+* because the operating point does not converge with them left to leakage. uic is not used:
+* it starts the kit's device-internal nodes at 0 v, which alone starts the core. With dead=0
+* every hold is 0 v, where the ramps start anyway
+.ic v(xbias.ng)=0 v(xbias.np)={dead*vdd} v(xbias.su)=0 v(vbn)=0 v(vbc)=0
+.ic v(col)={dead*col_level} v(rep)={dead*rep_level}
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -59,6 +68,10 @@ option numdgt=9
 
 op
 wrdata startup_op.txt i(vrep)
+let col_op = v(col)
+let rep_op = v(rep)
+alterparam col_level = $&col_op
+alterparam rep_level = $&rep_op
 
 tran 20n 502u 0 100n
 wrdata startup_fast.txt v(vdda) i(vrep)
@@ -67,6 +80,13 @@ alterparam ramp=5m
 reset
 tran 1u 5.501m 0 2u
 wrdata startup_slow.txt v(vdda) i(vrep)
+
+* just after t = 0 i(vrep) carries the followers' charge into the replica reservoir, near
+* the unit current, and falls below half within a few microseconds
+alterparam dead=1
+reset
+tran 20n 500u 0 100n
+wrdata startup_dead.txt v(vdda) i(vrep)
 quit
 .endc
 .end

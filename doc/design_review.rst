@@ -128,3 +128,16 @@ not built yet, the row says so and the part stands in the open items of the sign
        moved by at most 2 degrees, almost all from the bias current, and the least is 70.4 degrees
        (fast_cold, reset).
      - ota bench at every corner (run E of the README's results).
+   * - R15
+     - The start-up row timed supply ramps only, and a ramp's coupling starts the core even with
+       the start-up's kick removed, so the row could not fail. From the dead state at full supply
+       (ng = 0, np = vdda, slow_cold) the core without its kick was still dead after 200 us.
+     - moderate
+     - The startup bench adds a start from the dead state at full supply, held through the
+       operating point and released at t = 0, and the row takes the worst of the two ramps and
+       this start. The design leaves the dead state in 9.3 to 15.0 us. With the kick removed the
+       core stays dead through the 500 us window at every corner (at slow_hot np sags by 0.1 V
+       through leakage in that time), so no path but the kick starts it within the limit.
+     - startup bench at every corner (run F of the README's results), scripts/startup.py and its
+       tests, and the planted fault that ties the start-up pull-up's gate to vdda. That fault
+       passes both ramps and misses the row from the dead state at every corner.

@@ -1,4 +1,4 @@
-"""Start-up delay of the self-biased reference after a supply ramp."""
+"""Start-up delay of the self-biased reference after a supply ramp and from the dead state."""
 
 import os
 import sys
@@ -10,6 +10,7 @@ from wrdata import DataError, column, figure, read_table, run_folder
 HALF_UNIT = 25e-9    # half the nominal 50 nA unit current
 BAND = 0.10          # settled: within 10 % of the operating point
 HOLD = 100e-6        # and so for at least this long before the window ends
+DEAD = 0.01          # a dead start has at most this share of the operating current at t = 0
 
 
 def ramp_end(time, supply):
@@ -57,7 +58,7 @@ def startup_delay(time, current, end_of_ramp, operating_point):
     return max(0.0, crossing - end_of_ramp) * 1e6
 
 
-def ramp_figure(folder, name, operating_point):
+def read_run(folder, name):
     path = os.path.join(folder, f"startup_{name}.txt")
     table = read_table(path)
     time = column(table, "time", path)
@@ -65,10 +66,25 @@ def ramp_figure(folder, name, operating_point):
     current = column(table, "i(vrep)", path)
     if time.size < 10 or np.any(np.diff(time) <= 0):
         raise DataError(f"{path}: time is not a rising series of points")
+    return path, time, supply, current
+
+
+def ramp_figure(folder, name, operating_point):
+    _, time, supply, current = read_run(folder, name)
     delay = startup_delay(time, current, ramp_end(time, supply), operating_point)
     crossing = last_rise(time, current)
     start = float(np.interp(crossing, time, supply)) if crossing is not None else 0.0
     return delay, start
+
+
+def dead_state_figure(folder, operating_point):
+    """Delay from t = 0 of the start from the dead state at full supply."""
+    path, time, supply, current = read_run(folder, "dead")
+    if ramp_end(time, supply) > time[0]:
+        raise DataError(f"{path}: the supply is not at its full value at t = 0")
+    if abs(current[0]) > DEAD * abs(operating_point):
+        raise DataError(f"{path}: {current[0] * 1e9:.3g} nA at t = 0, so the run did not start dead")
+    return startup_delay(time, current, time[0], operating_point)
 
 
 def main():
@@ -79,11 +95,13 @@ def main():
         raise DataError(f"{path}: expected one operating point")
     fast, _ = ramp_figure(folder, "fast", operating[0])
     slow, start = ramp_figure(folder, "slow", operating[0])
+    dead = dead_state_figure(folder, operating[0])
     figure("unit_current_na", operating[0] * 1e9)
     figure("fast_ramp_delay_us", fast)
     figure("slow_ramp_delay_us", slow)
     figure("slow_ramp_start_v", start)
-    figure("delay_us", max(fast, slow))
+    figure("dead_state_delay_us", dead)
+    figure("delay_us", max(fast, slow, dead))
 
 
 if __name__ == "__main__":

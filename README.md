@@ -41,7 +41,7 @@ open items are in signoff/pending.
 | trim_error | within +-1.5 C at 3 sigma (stretch +-1.0 C) | 0.41 C worst, typ at 85 C; 30 samples at -20, 30 and 85 C | schematic, typ, slow_hot, fast_cold | D |
 | ratio_error | within +-0.2 % at 3 sigma | -0.006 to +0.016 % (30 samples) | schematic, typ; the extracted array is not drawn yet | D |
 | ota_phase_margin | at least 60 deg | 70.4 deg worst (fast_cold, reset); 74.6 typ, 79.1 slow_hot, 71.3 slow_cold; DC gain 91.8 dB or more | schematic, every corner | E |
-| bias_startup | at most 100 us | 7.0 us worst (slow_cold); 3.1 us typ | schematic, every corner | D |
+| bias_startup | at most 100 us | 15.0 us worst (slow_cold, from the dead state); dead state 9.8 typ, 10.0 slow_hot, 9.3 fast_cold; ramps 7.0 worst (slow_cold, 1 us) | schematic, every corner | F |
 | count_error_typ | within +-4 counts | +0.04 (phase 1: 80 ones, 79.96 predicted) and +0.44 (phase 2: 61 ones, 60.56 predicted), code 19; modulator offset 0.0 mV (80 of 160 ones) | schematic, typ | D |
 | count_error | within +-4 counts | +1.95 worst (slow_hot, phase 2); slow_hot +0.76 and +1.95, slow_cold +0.52 and +0.83, fast_cold -1.18 and -0.85 | schematic, every corner | D |
 | model_agreement, resolution | +-3 counts, 0.15 C rms | the real-number model is not built yet | model | |
@@ -53,7 +53,9 @@ fresh clone of commit dd6198e with an empty HOME, on 2026-12-21. Its verdict was
 every row it could measure was met, and the rows left open are in signoff/pending.
 
 Run E is `signoff sim signoff/pixtherm.toml ota --corner CORNER` at each of the four corners on
-2026-12-21, on the sources of the commit that feeds the ota bench from the bias block.
+2026-12-21, on the sources of commit 9489267. Run F is `signoff sim signoff/pixtherm.toml startup
+--corner CORNER` at each of the four corners on 2026-12-21, on the sources of the commit that adds
+the start from the dead state.
 
 The chain's transient takes steps of at most 5 ns, in segments of twelve clock periods (the
 last up to eighteen); where ngspice gives up at a latch's edge, the bench keeps the part before
