@@ -19,10 +19,13 @@ xs1 np su vssa vssa sg13_hv_nmos w=1u l=1u
 
 * unit sink reference, one pmos unit (50 na)
 xp5 vbn np vdda vdda sg13_hv_pmos w=2u l=4u
-* cascode replica, as in the array
-xnc vbn vbc nm vssa sg13_hv_nmos w=2u l=1u
-* mirror replica, as in the array
-xnm nm vbn vssa vssa sg13_hv_nmos w=4u l=20u
+* cascode replica in two 1/1 um halves, as in the array
+xnca vbn vbc nm vssa sg13_hv_nmos w=1u l=1u
+xncb vbn vbc nm vssa sg13_hv_nmos w=1u l=1u
+* mirror replica in two 2/20 um halves, as in the array, whose narrow halves carry
+* about 7 % less than one 4/20 um device at the same gate voltage
+xnma nm vbn vssa vssa sg13_hv_nmos w=2u l=20u
+xnmb nm vbn vssa vssa sg13_hv_nmos w=2u l=20u
 
 * cascode gate, one pmos unit (50 na)
 xp6 vbc np vdda vdda sg13_hv_pmos w=2u l=4u

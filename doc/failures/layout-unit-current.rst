@@ -14,6 +14,9 @@ Cause
   that sets vbn is still one 4/20 um device.
 
 Fix
-  None in the array. The replica in the bias block has to be drawn the same way
-  (two 2/20 um halves) to bring the unit back to the bias block's current, and the
-  item stays in the open items until it is.
+  The bias block's mirror replica is now two 2/20 um halves and its cascode replica
+  two 1/1 um halves, and the array's schematic lists every mirror and cascode in the
+  halves that are drawn. With the extracted array in the frontend bench at typ the
+  unit carries 50.21 nA again, and the curvature is -0.033 to +0.065 C as on the
+  schematic (signoff sim of the frontend bench at typ, 2026-12-21, on the sources of
+  the commit that splits the replica).
