@@ -118,6 +118,29 @@ not built yet, the row says so and the part stands in the open items of the sign
        within 10 % of its operating-point value. It runs a 1 us and a 5 ms ramp and reports the
        worse.
      - startup bench at every corner, scripts/startup.py and its tests.
+   * - R12
+     - The strobe was taken from clkb and phi2e from clk, and level_up's clkb rises before clk
+       falls, so the strobe rose 0.35 to 0.6 ns before phi2e fell and the bit changed before the
+       late phi2 fell. The StrongARM's kick reached Cin and Cfb while they were still on the
+       virtual ground.
+     - serious
+     - The strobe is the clkb edge gated by the late phi2 through an inverter and two delay
+       stages, so it rises only after phi2 (late) has fallen. One delay line of ten stages sets
+       both non-overlap gaps, and phi1e also waits for the late phi2. Every right-plate pmos half
+       is 0.55 um, where its channel charge at vcm equals the 0.3 um nmos half's (1.03 fC at typ;
+       the balance lies at 0.51 to 0.61 um over the corners).
+     - timing bench at every corner, rows strobe_after_phi2 and bit_before_phi1e of the project's
+       own configuration (at least 1 ns): strobe 1.30 to 2.92 ns after phi2, bit 4.07 to 10.2 ns
+       before phi1e (run T of the README's results). The chain's offset run reads the modulator
+       offset from the integrator's charge to well under 0.2 mV.
+   * - R13
+     - The crossings that the specification asks for (slow and cold, fast and hot at low supply,
+       passives against transistors) were neither run nor listed. The OTA's zero moves about twice
+       as high with ss transistors and bcs passives.
+     - serious
+     - `make crossings` runs each block's shortest bench at slow_cold, fast_hot_low (ff, 3.0 V,
+       85 C, bcs), slow_cold_bcs and fast_cold_wcs, and doc/crossings.rst tables the figures.
+     - make crossings, outside CI (run X of doc/crossings.rst).
    * - R14
      - The ota bench fed the OTA from a behavioural PTAT current, about 10 % off the bias block's
        iota at slow_cold and fast_cold, and its reset copy had both phases open, while the phase
@@ -125,8 +148,8 @@ not built yet, the row says so and the part stands in the open items of the sign
      - moderate
      - Each loop-gain copy has its own bias block, whose iota sinks the OTA's bias current and
        whose divider gives vcm. The reset copy closes int_reset with phi1 and phi1e. The margins
-       moved by at most 2 degrees, almost all from the bias current, and the least is 70.4 degrees
-       (fast_cold, reset).
+       moved by at most 2 degrees, almost all from the bias current, and the least was 70.4
+       degrees (fast_cold, reset). With the OTA of R18 it is 64.7 degrees (fast_cold, reset).
      - ota bench at every corner (run E of the README's results).
    * - R15
      - The start-up row timed supply ramps only, and a ramp's coupling starts the core even with
@@ -141,3 +164,31 @@ not built yet, the row says so and the part stands in the open items of the sign
      - startup bench at every corner (run F of the README's results), scripts/startup.py and its
        tests, and the planted fault that ties the start-up pull-up's gate to vdda. That fault
        passes both ramps and misses the row from the dead state at every corner.
+   * - R16
+     - The chain's conversion took 1,373 to 3,440 CPU seconds at a corner and CI 37 to 69
+       minutes, against 15 CPU minutes and 30 minutes. Steps were capped at 5 ns and the run was
+       cut into segments of twelve periods.
+     - serious
+     - The two phases run side by side from their own operating points, since the integrator is
+       reset at each phase's start; the first run goes on through phase 2's first gap and prints
+       how far COL less REP is from its DC level there. The offset run is one slot, read from the
+       integrator's charge. Segments end in the middle of each gap, and steps are capped at 20 ns.
+       The stops at latch edges remain after R12, so the cut-and-go-on of a stopped segment stays.
+     - chain bench at every corner; CI's wall time in the README, and the row chain_cpu in the
+       open items until the conversion takes at most 15 CPU minutes at every corner.
+   * - R17
+     - The datasheet and the crossings were parts of the specification not built and not listed
+       in the open items.
+     - moderate
+     - signoff/pending lists the datasheet until it exists. The crossings are run by `make
+       crossings` and recorded in doc/crossings.rst.
+     - signoff/pending, printed by CI.
+   * - R18
+     - The loop crossed over at 2.4 to 3.0 MHz in phi2, so the virtual ground was still 0.9 mV
+       off vcm when phi2 ended, 2.3 to 2.9 % of the step by sign at typ.
+     - moderate
+     - Every OTA branch runs at three times iota's density and the output zero sits at 16 MHz, so
+       the loop crosses over at 4.6 to 6.4 MHz in phi2 and keeps 64.7 deg or more in reset
+       (failure note 'Virtual ground not settled at the end of phi2').
+     - timing bench at every corner, row phi2_settling of the project's own configuration (within
+       +-0.5 %): 0.001 to 0.115 % (run T of the README's results).
