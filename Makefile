@@ -26,11 +26,13 @@ chain: layout
 sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the project's test command: measurement tests, then the whole sign-off of the IP and of the
-# drawn bias array, then the open items
+# the project's test command: measurement tests, then the whole sign-off of the IP and, beside
+# it on two cores, of the drawn bias array, then the open items
 test: pytest layout
-	status=0; signoff run $(CONFIG) || status=$$?; \
-	signoff run signoff/bias_array.toml || status=$$?; \
+	status=0; \
+	signoff run signoff/bias_array.toml -j 2 > build/bias_array_signoff.log 2>&1 & array=$$!; \
+	signoff run $(CONFIG) || status=$$?; \
+	wait $$array || status=$$?; cat build/bias_array_signoff.log; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # the bias array's GDS, drawn by Magic from the kit's device generators
