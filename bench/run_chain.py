@@ -507,10 +507,13 @@ def main():
               - value_at(offset.pieces, position, "v(xdut.xintegrator.vg)")
               for position in (rise, offset.pieces[-1][1])]
     offset_ones = count_ones(offset.edges)
+    cycles = offset_input(offset_ones, SLOT_CYCLES, across[1] - across[0])
+    # the reset's own charge, once a phase, referred to the input over a phase's cycles
+    reset = CINT_OVER_CIN * across[0] / (SLOTS * SLOT_CYCLES)
     print(f"offset_ones = {offset_ones}")
-    print(f"offset_mv = {1e3 * offset_input(offset_ones, SLOT_CYCLES, across[1] - across[0]):.4f}")
-    # the reset's own charge, once a phase, referred to the input of a phase's cycles
-    print(f"reset_offset_mv = {1e3 * CINT_OVER_CIN * across[0] / (SLOTS * SLOT_CYCLES):.4f}")
+    print(f"cycle_offset_mv = {1e3 * cycles:.4f}")
+    print(f"reset_offset_mv = {1e3 * reset:.4f}")
+    print(f"offset_mv = {1e3 * (cycles + reset):.4f}")
 
     print(f"tran_points = {one.points + two.points}")
     print(f"tran_cpu_s = {one.cpu + two.cpu:.1f}")
