@@ -1,0 +1,44 @@
+Run time of the chain
+=====================
+
+What failed
+  In the last whole run before this change, the conversion at typ took 110,046 time
+  points and 1,373 CPU seconds, and on a busier machine of the same kind 2,490 to
+  3,440 CPU seconds at a corner, with CI at 37 and 69 minutes against 30. Each corner
+  ran the conversion (480 periods) and a five-slot offset run (250 periods) in
+  segments of twelve periods.
+
+Cause
+  A time point of the whole top costs about 27 ms: four Newton iterations of about
+  6.7 ms, 85 % of it in evaluating some 400 PSP transistors, on this machine with
+  three to eight other runs beside it. The points gather at the clock edges. In the
+  timing bench at typ (steps of at most 2 ns) the 12 ns after each clock edge took
+  about 95 points, against 6 in each other 12 ns of the period, where only the step
+  cap set them. The stops at latch edges (failure note 'Long transients stopped by
+  NaN in the transistor models') are still there after the strobe was moved behind
+  phi2: trap and gear each stopped about once every 20 to 30 periods at typ.
+
+  The first 24.75 periods from reset at typ, run side by side on the sources of
+  commit d8764e7:
+
+  ==========================================  ===========  ==========
+  integration, step cap                        time points  CPU s
+  ==========================================  ===========  ==========
+  gear, 5 ns                                   5,238        116.9
+  trap, 20 ns                                  3,639        98.8
+  trap, 20 ns, clock delay of four stages      2,898        80.8
+  ==========================================  ===========  ==========
+
+  trap at 5 ns stopped at 21.75 periods after 6,208 points and 132.8 s, and gear at
+  20 ns took more points than gear at 5 ns, a quarter of them rejected.
+
+Fix
+  The two phases run side by side, each from its own operating point, because the
+  integrator is reset at the start of each phase; the phase 1 run goes on through the
+  first gap of phase 2 and prints how far COL less REP is from its DC level at that
+  gap's end (gap_settling_mv). The offset run is one slot, whose integrator charge
+  resolves the offset far better than its ones alone. Segments end in the middle of
+  each gap, five to a phase, and a stopped segment is still cut at the last quarter
+  period before a falling edge and gone on with. Steps are capped at 20 ns with trap
+  tried first, and the clock delay line is four stages of 2.2 ns instead of ten of
+  0.9 ns.
