@@ -50,6 +50,8 @@ RESET_OUTPUTS = (0, 1, 1)
 # one on another path through the same edges. Steps of up to 20 ns cost a quarter less than
 # 5 ns for the same edges (failure note 'Run time of the chain')
 STEP_TRIES = (("trap", 20.0), ("gear", 20.0), ("trap", 5.0), ("gear", 5.0), ("trap", 1.0), ("gear", 1.0))
+# periods that a try after a stop runs before the first method takes over again
+RETRY_PERIODS = 2
 # cint over cin, both of 25 fF units
 CINT_OVER_CIN = 2.0
 # node voltages kept from every segment's grid
@@ -107,6 +109,11 @@ def cut_point(start, failure_ns, period=PERIOD):
     if boundary <= start or boundary < START_CYCLE + 1.75:
         return None
     return float(boundary)
+
+
+def retry_end(start, periods=RETRY_PERIODS):
+    """Where a try after a stop ends: that many periods on, a quarter period before a falling edge."""
+    return math.floor(start + periods - 0.75) + 0.75 if start else START_CYCLE + periods + 0.75
 
 
 def failure_time_ns(log):
@@ -381,6 +388,10 @@ class Chain:
         cpu, points, stops = 0.0, 0, 0
         raw = pathlib.Path(folder) / "end.raw"
         for tries, (method, step_ns) in enumerate(STEP_TRIES, start=1):
+            # a try after a stop runs only past the edges that stopped the last one, so that the
+            # first try's method takes the rest of the segment again
+            if tries > 1:
+                target = min(target, retry_end(start))
             deck = self.transient_deck(name, initial, (start, target), step_ns, top, method, held)
             if raw.exists():
                 raw.unlink()

@@ -218,3 +218,11 @@ def test_trim_log_drops_what_came_after_the_cut():
     assert "edge 19" in kept and "edge 20" not in kept
     assert "ones1 81" in kept and "ones1 80" not in kept
     assert "Transient timepoints = 10" in kept
+
+
+def test_a_retry_runs_two_periods_to_a_quarter_before_a_falling_edge():
+    assert chain.retry_end(28.75) == 30.75
+    assert chain.retry_end(242.75) == 244.75
+    # from the start, past the controller's start
+    assert chain.retry_end(0.0) == 4.75
+    assert chain.retry_end(0.0) > chain.START_CYCLE + 1.75
