@@ -9,7 +9,6 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
-import numpy as np  # noqa: E402
 
 import ngspice_run  # noqa: E402
 import quantizer  # noqa: E402
@@ -20,33 +19,42 @@ SLOT_CYCLES = 3200
 STATES = range(1, 6)
 
 
-def deck(header, netlist):
+def deck(header, netlist, temperatures, vdd):
+    """Every DEM state at DC at each temperature. The states are set by altering the steering
+    sources, so that each operating point starts from the last one."""
     lines = ["front end at dc for the trim",
              f".include {header}", f".include {netlist}",
              f".include {ROOT / 'spice/pixel_bank.sp'}",
              f".include {ROOT / 'bench/photodiode.sp'}",
              f".include {ROOT / 'bench/frontend_board.sp'}",
-             ".options method=gear reltol=1e-4",
+             ".options method=gear reltol=1e-6",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-    for phase in (1, 2):
-        for state in STATES:
-            lines += [f"alterparam ph={phase}", f"alterparam st={state}", "reset",
-                      "dc temp -20 85 5", f"wrdata trim_{phase}{state}.txt v(col) v(rep)"]
+    for temperature in temperatures:
+        lines.append(f"option temp={temperature:g}")
+        for phase in (1, 2):
+            for state in STATES:
+                for unit in STATES:
+                    on = (unit == state) if phase == 1 else (unit != state)
+                    lines += [f"alter von{unit} dc = {vdd * on:g}", f"alter voff{unit} dc = {vdd * (not on):g}"]
+                lines += ["op", f"wrdata {state_file(phase, state, temperature)} v(col) v(rep)"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def state_file(phase, state, temperature):
+    return f"trim_{phase}{state}_{temperature:g}.txt"
+
+
 def slot_inputs(folder, phase, temperature):
-    """V(col) - V(rep) of each DEM state of a phase at one temperature of the sweep."""
+    """V(col) - V(rep) of each DEM state of a phase at one temperature."""
     inputs = []
     for state in STATES:
-        path = os.path.join(folder, f"trim_{phase}{state}.txt")
+        path = os.path.join(folder, state_file(phase, state, temperature))
         table = read_table(path)
-        temps = column(table, "temp-sweep", path)
-        index = np.flatnonzero(np.abs(temps - temperature) < 1e-6)
-        if len(index) != 1:
-            raise DataError(f"{path}: {temperature} C is not a point of the sweep")
-        inputs.append(float(column(table, "v(col)", path)[index[0]] - column(table, "v(rep)", path)[index[0]]))
+        col, rep = column(table, "v(col)", path), column(table, "v(rep)", path)
+        if col.size != 1:
+            raise DataError(f"{path}: {col.size} operating points, expected one")
+        inputs.append(float(col[0] - rep[0]))
     return inputs
 
 
@@ -59,7 +67,10 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
     ngspice_run.write_spiceinit(folder)
-    ngspice_run.run(folder, "trim", deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    temperatures = sorted({trim.TRIM_LOW_C, trim.TRIM_HIGH_C, temperature})
+    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temperatures,
+                float(os.environ["SIGNOFF_VDD"]))
+    ngspice_run.run(folder, "trim", text)
 
     low, high = code_at(folder, trim.TRIM_LOW_C), code_at(folder, trim.TRIM_HIGH_C)
     code = code_at(folder, temperature)

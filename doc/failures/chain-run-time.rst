@@ -42,3 +42,15 @@ Fix
   period before a falling edge and gone on with. Steps are capped at 20 ns with trap
   tried first, and the clock delay line is four stages of 2.2 ns instead of ten of
   0.9 ns.
+
+The trim bench
+  The trim row runs its bench for 30 samples at three temperatures and three corners,
+  270 runs, and each run swept all ten DEM states over -20 to 85 C in 5 C steps,
+  although it needs only 0 C, 65 C and its own temperature. At typ a run took about
+  33 CPU seconds, some 8,900 for the row, as much as the chain. The bench now
+  steps the steering sources from state to state at each of the three temperatures,
+  so that each operating point starts from the last, in about 14 CPU seconds a run.
+  Its DC solutions are held to reltol 1e-6: with 1e-4, the sweep's path moved one
+  code at 0 C in one sample at typ, and that sample's trimmed error at -20 C from
+  0.10 to 0.31 C. Both figures are from signoff sim of the trim bench at typ with two
+  samples, on 2026-12-21.
