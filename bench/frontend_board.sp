@@ -51,17 +51,20 @@ rrst rsts rst 2k
 vrs rss 0 {vdd}
 rrs rss rs 2k
 
-* unit steering from the level shifters
-von1 ons1 0 {vdd * ((ph == 1) ? (st == 1) : (st != 1))}
-von2 ons2 0 {vdd * ((ph == 1) ? (st == 2) : (st != 2))}
-von3 ons3 0 {vdd * ((ph == 1) ? (st == 3) : (st != 3))}
-von4 ons4 0 {vdd * ((ph == 1) ? (st == 4) : (st != 4))}
-von5 ons5 0 {vdd * ((ph == 1) ? (st == 5) : (st != 5))}
-voff1 offs1 0 {vdd * ((ph == 1) ? (st != 1) : (st == 1))}
-voff2 offs2 0 {vdd * ((ph == 1) ? (st != 2) : (st == 2))}
-voff3 offs3 0 {vdd * ((ph == 1) ? (st != 3) : (st == 3))}
-voff4 offs4 0 {vdd * ((ph == 1) ? (st != 4) : (st == 4))}
-voff5 offs5 0 {vdd * ((ph == 1) ? (st != 5) : (st == 5))}
+* unit steering from the level shifters: vstate sets the DEM state, 0 to 4 for the one unit
+* on in phase 1 and 5 to 9 for the one left out in phase 2, so that a dc sweep of vstate steps
+* through the states, each from the last one's operating point
+vstate state 0 {(ph - 1) * 5 + st - 1}
+bon1 ons1 0 v = {vdd} * (v(state) < 4.5 ? abs(v(state) - 0) < 0.5 : abs(v(state) - 5) >= 0.5)
+bon2 ons2 0 v = {vdd} * (v(state) < 4.5 ? abs(v(state) - 1) < 0.5 : abs(v(state) - 6) >= 0.5)
+bon3 ons3 0 v = {vdd} * (v(state) < 4.5 ? abs(v(state) - 2) < 0.5 : abs(v(state) - 7) >= 0.5)
+bon4 ons4 0 v = {vdd} * (v(state) < 4.5 ? abs(v(state) - 3) < 0.5 : abs(v(state) - 8) >= 0.5)
+bon5 ons5 0 v = {vdd} * (v(state) < 4.5 ? abs(v(state) - 4) < 0.5 : abs(v(state) - 9) >= 0.5)
+boff1 offs1 0 v = {vdd} * (1 - (v(state) < 4.5 ? abs(v(state) - 0) < 0.5 : abs(v(state) - 5) >= 0.5))
+boff2 offs2 0 v = {vdd} * (1 - (v(state) < 4.5 ? abs(v(state) - 1) < 0.5 : abs(v(state) - 6) >= 0.5))
+boff3 offs3 0 v = {vdd} * (1 - (v(state) < 4.5 ? abs(v(state) - 2) < 0.5 : abs(v(state) - 7) >= 0.5))
+boff4 offs4 0 v = {vdd} * (1 - (v(state) < 4.5 ? abs(v(state) - 3) < 0.5 : abs(v(state) - 8) >= 0.5))
+boff5 offs5 0 v = {vdd} * (1 - (v(state) < 4.5 ? abs(v(state) - 4) < 0.5 : abs(v(state) - 9) >= 0.5))
 ron1 ons1 on1 5k
 ron2 ons2 on2 5k
 ron3 ons3 on3 5k

@@ -9,6 +9,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import numpy as np  # noqa: E402
 
 import ngspice_run  # noqa: E402
 import quantizer  # noqa: E402
@@ -19,9 +20,9 @@ SLOT_CYCLES = 3200
 STATES = range(1, 6)
 
 
-def deck(header, netlist, temperatures, vdd):
-    """Every DEM state at DC at each temperature. The states are set by altering the steering
-    sources, so that each operating point starts from the last one."""
+def deck(header, netlist, temperatures):
+    """The front end at DC in every DEM state at each temperature: a sweep of the board's
+    state source, so that each operating point starts from the last one."""
     lines = ["front end at dc for the trim",
              f".include {header}", f".include {netlist}",
              f".include {ROOT / 'spice/pixel_bank.sp'}",
@@ -30,32 +31,25 @@ def deck(header, netlist, temperatures, vdd):
              ".options method=gear reltol=1e-6",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     for temperature in temperatures:
-        lines.append(f"option temp={temperature:g}")
-        for phase in (1, 2):
-            for state in STATES:
-                for unit in STATES:
-                    on = (unit == state) if phase == 1 else (unit != state)
-                    lines += [f"alter von{unit} dc = {vdd * on:g}", f"alter voff{unit} dc = {vdd * (not on):g}"]
-                lines += ["op", f"wrdata {state_file(phase, state, temperature)} v(col) v(rep)"]
+        lines += [f"option temp={temperature:g}", f"dc vstate 0 {2 * len(STATES) - 1} 1",
+                  f"wrdata {sweep_file(temperature)} v(col) v(rep)"]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def state_file(phase, state, temperature):
-    return f"trim_{phase}{state}_{temperature:g}.txt"
+def sweep_file(temperature):
+    return f"trim_{temperature:g}.txt"
 
 
 def slot_inputs(folder, phase, temperature):
     """V(col) - V(rep) of each DEM state of a phase at one temperature."""
-    inputs = []
-    for state in STATES:
-        path = os.path.join(folder, state_file(phase, state, temperature))
-        table = read_table(path)
-        col, rep = column(table, "v(col)", path), column(table, "v(rep)", path)
-        if col.size != 1:
-            raise DataError(f"{path}: {col.size} operating points, expected one")
-        inputs.append(float(col[0] - rep[0]))
-    return inputs
+    path = os.path.join(folder, sweep_file(temperature))
+    table = read_table(path)
+    states = column(table, "v-sweep", path)
+    if not np.array_equal(states, np.arange(2 * len(STATES))):
+        raise DataError(f"{path}: the states swept are {states.tolist()}, not 0 to {2 * len(STATES) - 1}")
+    window = slice((phase - 1) * len(STATES), phase * len(STATES))
+    return list(column(table, "v(col)", path)[window] - column(table, "v(rep)", path)[window])
 
 
 def code_at(folder, temperature):
@@ -68,8 +62,7 @@ def main():
     temperature = float(os.environ["SIGNOFF_TEMP"])
     ngspice_run.write_spiceinit(folder)
     temperatures = sorted({trim.TRIM_LOW_C, trim.TRIM_HIGH_C, temperature})
-    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temperatures,
-                float(os.environ["SIGNOFF_VDD"]))
+    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temperatures)
     ngspice_run.run(folder, "trim", text)
 
     low, high = code_at(folder, trim.TRIM_LOW_C), code_at(folder, trim.TRIM_HIGH_C)

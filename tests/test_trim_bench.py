@@ -32,25 +32,22 @@ def test_temperature_without_its_files_fails():
         trim_bench.slot_inputs(CASES, 1, 31.0)
 
 
-def test_file_of_two_points_fails(tmp_path):
-    for state in trim_bench.STATES:
-        text = (CASES / f"trim_1{state}_30.txt").read_text()
-        (tmp_path / f"trim_1{state}_31.txt").write_text(text + text.splitlines()[1] + "\n")
-    with pytest.raises(DataError):
-        trim_bench.slot_inputs(tmp_path, 1, 31.0)
+def test_states_are_read_in_their_order(tmp_path):
+    rows = [f"{state} {0.9 + 0.001 * state} 0.9" for state in range(10)]
+    (tmp_path / "trim_30.txt").write_text("v-sweep v(col) v(rep)\n" + "\n".join(rows) + "\n")
+    assert trim_bench.slot_inputs(tmp_path, 1, 30.0) == pytest.approx([0.000, 0.001, 0.002, 0.003, 0.004])
+    assert trim_bench.slot_inputs(tmp_path, 2, 30.0) == pytest.approx([0.005, 0.006, 0.007, 0.008, 0.009])
 
 
-def test_deck_sets_each_state_at_each_temperature():
-    text = trim_bench.deck("h", "n", [0.0, 30.0, 65.0], 3.3)
-    assert text.count("\nop\n") == 30
-    assert text.count("option temp=30") == 1
-    assert "wrdata trim_25_65.txt v(col) v(rep)" in text
-    # phase 2, state 5: every unit on but the fifth
-    block = text.split("wrdata trim_24_65.txt")[1].split("wrdata trim_25_65.txt")[0]
-    assert "alter von5 dc = 0" in block and "alter voff5 dc = 3.3" in block
-    assert "alter von1 dc = 3.3" in block and "alter voff1 dc = 0" in block
-
-
-def test_missing_state_fails(tmp_path):
+def test_sweep_short_of_a_state_fails(tmp_path):
+    rows = [f"{state} 0.9 0.9" for state in range(9)]
+    (tmp_path / "trim_30.txt").write_text("v-sweep v(col) v(rep)\n" + "\n".join(rows) + "\n")
     with pytest.raises(DataError):
         trim_bench.slot_inputs(tmp_path, 1, 30.0)
+
+
+def test_deck_sweeps_the_states_at_each_temperature():
+    text = trim_bench.deck("h", "n", [0.0, 30.0, 65.0])
+    assert text.count("dc vstate 0 9 1") == 3
+    assert text.count("option temp=30") == 1
+    assert "wrdata trim_65.txt v(col) v(rep)" in text
