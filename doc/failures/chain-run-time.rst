@@ -39,9 +39,19 @@ Fix
   gap's end (gap_settling_mv). The offset run is one slot, whose integrator charge
   resolves the offset far better than its ones alone. Segments end in the middle of
   each gap, five to a phase, and a stopped segment is still cut at the last quarter
-  period before a falling edge and gone on with. Steps are capped at 20 ns with trap
-  tried first, and the clock delay line is four stages of 2.2 ns instead of ten of
-  0.9 ns.
+  period before a falling edge and gone on with; a try after a stop runs only two
+  periods before trap takes over again. The clock delay line is four stages of 2.2 ns
+  instead of ten of 0.9 ns.
+
+  Steps of up to 20 ns were tried and dropped. In the clean-clone CI run of commit
+  3f8cfe5 the offset run at fast_cold took them without a stop, but from the 39th
+  period on the comparator decided 0 on inputs of 58, 133, 51 and 46 mV, the loop
+  settled about 130 mV above vcm and the slot counted 14 ones of 32. The same deck
+  with steps of at most 5 ns decided every one of those cycles by its input. A
+  latch's regeneration starts from a small imbalance that a long step passes over
+  with little local error, so the step cap, not the error control, keeps the
+  decision. Steps stay capped at 5 ns, as in the runs that one slot at typ showed
+  equal to 1 ns steps, and the chain's CPU time stays over its target.
 
 The trim bench
   The trim row runs its bench for 30 samples at three temperatures and three corners,
