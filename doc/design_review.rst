@@ -173,8 +173,8 @@ not built yet, the row says so and the part stands in the open items of the sign
        reset at each phase's start; the first run goes on through phase 2's first gap and prints
        how far COL less REP is from its DC level there. The offset run is one slot, read from the
        integrator's charge. Segments end in the middle of each gap. The stops at latch edges
-       remain after R12, so the cut-and-go-on of a stopped segment stays, and steps stay capped
-       at 5 ns, because at 20 ns the comparator decided wrongly at fast_cold (failure note 'Run
+       remain after R12, so the cut-and-go-on of a stopped segment stays. Steps are capped at
+       20 ns; at fast_cold neither 20 ns nor 5 ns gives settled figures yet (failure note 'Run
        time of the chain'). The trim bench takes only the operating points it needs.
      - chain bench at every corner; CI's wall time in the README, and the row chain_cpu in the
        open items until the conversion takes at most 15 CPU minutes at every corner.

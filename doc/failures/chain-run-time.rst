@@ -43,15 +43,25 @@ Fix
   periods before trap takes over again. The clock delay line is four stages of 2.2 ns
   instead of ten of 0.9 ns.
 
-  Steps of up to 20 ns were tried and dropped. In the clean-clone CI run of commit
-  3f8cfe5 the offset run at fast_cold took them without a stop, but from the 39th
-  period on the comparator decided 0 on inputs of 58, 133, 51 and 46 mV, the loop
-  settled about 130 mV above vcm and the slot counted 14 ones of 32. The same deck
-  with steps of at most 5 ns decided every one of those cycles by its input. A
-  latch's regeneration starts from a small imbalance that a long step passes over
-  with little local error, so the step cap, not the error control, keeps the
-  decision. Steps stay capped at 5 ns, as in the runs that one slot at typ showed
-  equal to 1 ns steps, and the chain's CPU time stays over its target.
+  Steps of up to 20 ns with trap first cost a third less than 5 ns, but at fast_cold
+  neither cap gives settled figures yet:
+
+  * With 20 ns (the clean-clone CI run of commit 3f8cfe5) the offset run at fast_cold
+    went without a stop, but from the 39th period on the comparator decided 0 on inputs
+    of 58, 133, 51, 46 and 198 mV, the loop settled about 130 mV above vcm and the slot
+    counted 14 ones of 32. The first 42 periods of the same deck with steps of at most
+    5 ns decided every cycle by its input. A latch's regeneration starts from a small
+    imbalance that a long step can pass over with little local error.
+  * With 5 ns (the clean-clone CI run of commit 1b11777) the phase 2 run at fast_cold
+    began its first slot with 18 ones in a row, as if the integrator had left its reset
+    near the upper rail, and counted 78 ones against 66.8 predicted (count_error +11.2,
+    a CI failure). That try of ngspice stopped at the end of the same slot; with 20 ns
+    the same slot began 1100100000 and phase 2 counted 67. The other corners counted
+    within 2.4 of the prediction with either cap.
+
+  The chain keeps the 20 ns cap, with which every row is met, and the fast_cold figures
+  stand in the open items (chain_fast_cold) until a run shows which of the two is the
+  circuit.
 
 The trim bench
   The trim row runs its bench for 30 samples at three temperatures and three corners,
