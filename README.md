@@ -30,46 +30,50 @@ sg13g2_stdcell at 1.2 V (1.08 to 1.32 V), at 2.048 MHz with a 300 mV reference f
 
 ## Results
 
-Figures are from the schematic (kit transistors, junction areas from the kit's wrappers, estimated
-wire loads) at the typical corner unless the row says otherwise. Nothing was extracted in run D.
-The bias array has been drawn since (reference manual, 'Bias array layout'), and every bench that
-holds it now simulates its extracted netlist. The real-number model does not exist yet. Only `SIGNOFF PASS` from `signoff run` signs the IP off; the
-open items are in signoff/pending.
+Every figure below comes from run G, `bash .ci/run` (the measurement tests, the bias array's
+layout, then `signoff run` on signoff/pixtherm.toml and, beside it, on signoff/bias_array.toml)
+in a fresh clone of commit 3f8cfe5 with an empty HOME, on 2026-12-21. Its verdicts were SIGNOFF
+OPEN for the IP, with every locked row that a bench measures met and the rest in signoff/pending,
+and SIGNOFF PASS for the drawn bias array. Commit 59e767b changes only a comment of the chain
+bench, the documents and signoff/pending against 3f8cfe5; its own clean-clone run is run H below.
+The bias array is simulated as extracted from its layout in every bench that holds it; every
+other block is a schematic with the kit's junction areas and estimated wire loads. The
+real-number model does not exist yet. Only `SIGNOFF PASS` from `signoff run` signs the IP off.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| curvature | within +-0.8 C (stretch +-0.3 C) | -0.033 to +0.065 C | schematic, typ | D |
-| trim_error | within +-1.5 C at 3 sigma (stretch +-1.0 C) | 0.41 C worst, typ at 85 C; 30 samples at -20, 30 and 85 C | schematic, typ, slow_hot, fast_cold | D |
-| ratio_error | within +-0.2 % at 3 sigma | -0.006 to +0.016 % (30 samples); drawn array -0.006 to +0.0175 % | schematic, typ (D); extracted array, typ (L) | D, L |
-| ota_phase_margin | at least 60 deg | 70.4 deg worst (fast_cold, reset); 74.6 typ, 79.1 slow_hot, 71.3 slow_cold; DC gain 91.8 dB or more | schematic, every corner | E |
-| bias_startup | at most 100 us | 15.0 us worst (slow_cold, from the dead state); dead state 9.8 typ, 10.0 slow_hot, 9.3 fast_cold; ramps 7.0 worst (slow_cold, 1 us) | schematic, every corner | F |
-| count_error_typ | within +-4 counts | +0.04 (phase 1: 80 ones, 79.96 predicted) and +0.44 (phase 2: 61 ones, 60.56 predicted), code 19; modulator offset 0.0 mV (80 of 160 ones) | schematic, typ | D |
-| count_error | within +-4 counts | +1.95 worst (slow_hot, phase 2); slow_hot +0.76 and +1.95, slow_cold +0.52 and +0.83, fast_cold -1.18 and -0.85 | schematic, every corner | D |
+| curvature | within +-0.8 C (stretch +-0.3 C) | -0.033 to +0.065 C | extracted array, schematic front end, typ | G |
+| trim_error | within +-1.5 C at 3 sigma (stretch +-1.0 C) | -0.38 to +0.48 C, worst fast_cold at 85 C; 30 samples at -20, 30 and 85 C | extracted array, typ, slow_hot, fast_cold | G |
+| ratio_error | within +-0.2 % at 3 sigma | -0.010 to +0.021 % in the front end; -0.010 to +0.021 % for the drawn array alone | extracted array, typ, 30 samples | G |
+| ota_phase_margin | at least 60 deg | 64.8 deg worst (fast_cold, reset); 69.2 typ, 73.6 slow_hot, 70.3 slow_cold; crossover in phi2 4.6 to 6.4 MHz, DC gain 84.3 dB or more | schematic, every corner | G |
+| bias_startup | at most 100 us | 17.1 us worst (slow_cold, from the dead state); dead state 11.3 typ, 11.5 slow_hot, 10.8 fast_cold; 1 us ramp 7.1 us worst | schematic, every corner | G |
+| count_error_typ | within +-4 counts | +1.04 (phase 1: 81 ones, 79.96 predicted) and +1.44 (phase 2: 62 ones, 60.56 predicted), code 19 | extracted array, typ | G |
+| count_error | within +-4 counts | -2.18 worst (fast_cold, phase 1); slow_hot -0.24 and +0.95, slow_cold -0.48 and +0.83, fast_cold -2.18 and +0.15 | extracted array, every corner | G |
 | model_agreement, resolution | +-3 counts, 0.15 C rms | the real-number model is not built yet | model | |
-| power | at most 160 uW | analog 29.0 uW; the controller's share waits for the routed netlist | schematic, typ | D |
+| power | at most 160 uW | analog 38.5 uW; the controller's share waits for the routed netlist | extracted array, typ | G |
 | logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | the controller's bench, reset test and flow are not built yet | | |
+| strobe_after_phi2 (project) | at least 1 ns | 1.30 ns worst (fast_cold); 1.93 typ, 2.94 slow_hot, 2.20 slow_cold | schematic, every corner | G |
+| bit_before_phi1e (project) | at least 1 ns | 3.20 ns worst (fast_cold); 5.31 typ, 8.43 slow_hot, 5.73 slow_cold | schematic, every corner | G |
+| phi2_settling (project) | within +-0.5 % | 0.104 % worst (slow_hot, falling step); 0.017 typ, 0.089 slow_cold, -0.034 fast_cold | schematic, every corner | G |
 
-Run D is `bash .ci/run` (the measurement tests, then `signoff run signoff/pixtherm.toml`) in a
-fresh clone of commit dd6198e with an empty HOME, on 2026-12-21. Its verdict was SIGNOFF OPEN:
-every row it could measure was met, and the rows left open are in signoff/pending.
+The chain bench also prints the modulator's input-referred offset, from one slot with the
+integrator's input plate on REP in both phases: its ones and the charge left on Cint resolve it
+to microvolts. It reads +1.08 mV at typ, -1.25 mV at slow_hot and -0.37 mV at slow_cold, of
+which the integrator reset's share over a phase is 0.06 to 0.16 mV. Two corners miss the plan's
+allowance of 1 mV, and the offset run at fast_cold is not a measurement of the circuit (failure
+note 'Run time of the chain'); both stand in signoff/pending. At the end of phase 2's first gap,
+COL less REP in the phase 1 run is within 0.1 mV of phase 2's DC level at every corner, so the
+two phases may run apart.
 
-Run E is `signoff sim signoff/pixtherm.toml ota --corner CORNER` at each of the four corners on
-2026-12-21, on the sources of commit 9489267. Run F is `signoff sim signoff/pixtherm.toml startup
---corner CORNER` at each of the four corners on 2026-12-21, on the sources of the commit that adds
-the start from the dead state.
+Run G took 36.5 minutes of wall time on 8 cores, over the 30 minutes that CI aims at. The
+trim bench's 270 runs and the ratio bench's samples come first, in about 8 minutes, and the
+chain's twelve transients of the four corners take the rest. The conversion's two phases took
+2,042 CPU seconds at typ, 2,314 at slow_hot, 2,709 at slow_cold and 1,856 at fast_cold, and the
+offset runs 210 to 379 more, against the plan's 15 CPU minutes for the conversion. Run H, the
+same command in a fresh clone of commit 59e767b, is recorded in the closing section.
 
-Run L is `signoff run signoff/bias_array.toml -j 2` (SIGNOFF PASS in 170 s on two cores: no DRC
-violation, LVS match, ratio row on the extracted array alone) and `signoff sim
-signoff/pixtherm.toml ratio --corner typ -j 2`, both on commit cb08bf6, on 2026-12-21. The
-whole sign-off of the IP has not been run since the array was drawn.
-
-The chain's transient takes steps of at most 5 ns, in segments of twelve clock periods (the
-last up to eighteen); where ngspice gives up at a latch's edge, the bench keeps the part before
-the last segment boundary and goes on from there (failure note 'Long transients stopped by NaN
-in the transistor models'). In run D the conversion at typ took 110,046 time points and 1,373
-CPU seconds beside seven other transients on eight cores, more than the plan's 15 CPU minutes.
-The whole run took 37 minutes, 33 of them in the chain, whose typ corner finished after 24.
-`make chain` runs the typ corner alone; it was not timed on its own after this change.
+The runs of the blocks at the crossings of process, supply, temperature and passives are in
+doc/crossings.rst, with their run.
 
 ## Tools
 
