@@ -87,7 +87,8 @@ Benches
      - figures
    * - bias
      - startup
-     - start-up delay after the 1 us and 5 ms supply ramps (the bias_startup row), unit current
+     - start-up delay, the worst of the 1 us and 5 ms supply ramps and the start from the dead
+       state (the bias_startup row), unit current
    * - ota
      - ota
      - least phase margin of phi2, phi1 and reset (the ota_phase_margin row), crossover in
@@ -100,86 +101,72 @@ Benches
    * - comparator
      - comparator (bench/comparator_decision.sp)
      - trip point, slowest of three decisions at 1 mV beyond the trip point
-   * - integrator
-     - modulator (bench/integrator_modulator.sp)
-     - not run, see below
-   * - level_up, phase_generator, level_down, reference_mux
-     - timing (bench/timing.sp)
-     - not built yet, see below
+   * - level_up, phase_generator, level_down, reference_mux, integrator
+     - timing (bench/timing.sp through bench/run_timing.py)
+     - strobe after phi2 (late) falls, bit settled before phi1e rises, the virtual ground's
+       step left when phi2e opens, by sign
 
 The front-end testbench stands in for the ratio testbench. The ratio testbench prints only the
 DEM-averaged ratio error and the unit spread, which say nothing of the levels or the sinks'
 headroom without mismatch, and its 30 mismatch samples took 187 CPU seconds at typ.
 
-The OTA testbench feeds the OTA from a behavioural PTAT current rather than from the bias
-block, so rppd's corner does not reach the OTA's bias in these runs. The comparator testbench
-uses no resistor or capacitor of the kit, so its passive crossings repeat slow_cold and
-fast_cold.
+The OTA testbench biases each loop-gain copy from its own bias block, so the passives' corner
+reaches the OTA's bias current. The comparator testbench uses no resistor or capacitor of the
+kit, so its passive crossings repeat slow_cold and fast_cold.
 
-The integrator's modulator testbench was started at typ on 2026-12-21 and had not finished
-after 1,225 CPU seconds, when it was stopped. That is more than the other four testbenches
-take at all seven corners together, so ``make crossings`` leaves it out and the integrator is
-seen at the crossings only through the OTA's loop gain in its network.
-
-The clock path's timing testbench, with the figures strobe_after_phi2_ns, bit_before_phi1e_ns
-and the residuals at the end of phi2, does not exist yet. Once it is a bench of the sign-off
-configuration, bench/crossings.toml has it too, and adding ``timing`` to
-``CROSSINGS_BENCHES`` in the Makefile runs it at the crossings. Its two rows in the table below
-read "not run" until then, and its residual figures must be added to the figure list of
-scripts/crossings.py when their names are known.
+The integrator is run at the crossings inside the timing testbench, a transient of the whole
+analog top over 16 clock periods with run high, whose residual at the end of phi2 is the
+integrator's settling. Its own modulator testbench had not finished at typ after 1,225 CPU
+seconds, so ``make crossings`` leaves it out.
 
 Results
 -------
 
 The table below is the output of scripts/crossings.py for the run ``make crossings`` of
-2026-12-21, 12:22 UTC, on the sources of commit 5803e39. It took 224 s of wall time and
-437 CPU seconds, two simulations at a time.
+2026-12-21, 15:11 UTC, on the sources of commit 391fde9 (run X), which ran beside a clean-clone
+CI run and finished in about 25 minutes of wall time, two simulations at a time. The timing
+testbench went on past stopped runs at fast_cold (twice), fast_hot_low and fast_cold_wcs (once
+each).
 
-=============================  =========================  =================  =================  =================  =================  =================  =================  ================
-block                          figure                     slow_cold          fast_hot_low       slow_cold_bcs      fast_cold_wcs      typ                slow_hot           fast_cold
-=============================  =========================  =================  =================  =================  =================  =================  =================  ================
-bias                           start-up delay (us)        7.02               1.25               3.34               4.68               3.13               3.79               2.14
-bias                           unit current (nA)          38.5               65                 47.5               39.9               50.2               52.5               49.2
-ota                            least phase margin (deg)   69.2               73.9               72                 68                 74.5               77                 71.3
-ota                            crossover in reset (MHz)   7.95               6.09               6.65               8.37               7.22               6.98               7.01
-ota                            DC gain (dB)               99.1               92.8               99.1               101                97.2               91.7               101
-pixel, pixel_bank, bias_array  delta-V slope (uV/K)       116                118                118                116                117                116                118
-pixel, pixel_bank, bias_array  curvature (C)              -0.0298 to 0.0609  -0.0362 to 0.0702  -0.0393 to 0.0758  -0.0308 to 0.0615  -0.0332 to 0.0655  -0.0298 to 0.0609  -0.038 to 0.0725
-pixel, pixel_bank, bias_array  column level at 4I (V)     0.719              0.871              0.714              1.05               0.913              0.795              1.05
-comparator                     trip point (mV)            4.57               5.66               4.57               7.54               6.13               4.88               7.54
-comparator                     decision at 1 mV (ns)      1.44               1.5                1.44               0.936              1.29               1.89               0.936
-integrator                     modulator offset (mV)      not run            not run            not run            not run            not run            not run            not run
-integrator                     converted 36 mV step (mV)  not run            not run            not run            not run            not run            not run            not run
-clock path                     strobe after phi2 (ns)     not run            not run            not run            not run            not run            not run            not run
-clock path                     bit before phi1e (ns)      not run            not run            not run            not run            not run            not run            not run
-=============================  =========================  =================  =================  =================  =================  =================  =================  ================
+=============================  =========================  =================  =================  ===================  =================  =================  =================  =================
+block                          figure                     slow_cold          fast_hot_low       slow_cold_bcs        fast_cold_wcs      typ                slow_hot           fast_cold
+=============================  =========================  =================  =================  ===================  =================  =================  =================  =================
+bias                           start-up delay (us)        17.1               7.42               12.9                 14.5               11.3               11.5               10.8
+bias                           unit current (nA)          38.5               65                 47.5                 39.9               50.2               52.5               49.2
+ota                            least phase margin (deg)   70.3               65.4               65.3                 68.8               69.2               73.5               64.8
+ota                            crossover in reset (MHz)   12.8               13                 13.5                 14.1               13.2               11.3               14.8
+ota                            DC gain (dB)               96                 84                 93.2                 101                96                 84.3               100
+pixel, pixel_bank, bias_array  delta-V slope (uV/K)       116                118                118                  116                117                116                118
+pixel, pixel_bank, bias_array  curvature (C)              -0.0298 to 0.0609  -0.0362 to 0.0702  -0.0393 to 0.0758    -0.0308 to 0.0618  -0.0332 to 0.0655  -0.0298 to 0.0609  -0.038 to 0.0725
+pixel, pixel_bank, bias_array  column level at 4I (V)     0.719              0.871              0.714                1.05               0.913              0.795              1.05
+comparator                     trip point (mV)            4.57               5.66               4.57                 7.54               6.13               4.88               7.54
+comparator                     decision at 1 mV (ns)      1.44               1.5                1.44                 0.936              1.29               1.89               0.936
+clock path                     strobe after phi2 (ns)     2.2                2.11               1.97                 1.46               1.93               2.94               1.3
+clock path                     bit before phi1e (ns)      5.73               5.78               4.82                 3.66               5.31               8.43               3.2
+integrator                     phi2 residual by sign (%)  0.0821 to 0.0887   -0.03 to 0.0541    -0.00441 to 0.00973  0.0745 to 0.0807   0.00937 to 0.0173  0.0779 to 0.104    -0.0344 to 0.0229
+=============================  =========================  =================  =================  ===================  =================  =================  =================  =================
 
 In the same run signoff judged the rows that these testbenches print at all seven corners, on
-the schematic: bias_startup was met with 7.02 us at worst (slow_cold), ota_phase_margin with
-67.95 degrees at worst (fast_cold_wcs), and curvature, whose locked row holds at typ only,
-stayed within +-0.076 C at every corner. The curvature of slow_cold and slow_hot is the same
-because the front-end testbench sweeps the temperature itself.
+the schematic (the bias array extracted): bias_startup was met with 17.1 us at worst
+(slow_cold, from the dead state), ota_phase_margin with 64.75 degrees at worst (fast_cold),
+strobe_after_phi2 with 1.30 ns (fast_cold), bit_before_phi1e with 3.20 ns (fast_cold) and
+phi2_settling with 0.104 % (slow_hot). curvature, whose locked row holds at typ only, stayed
+within +-0.076 C at every corner. The curvature of slow_cold and slow_hot is the same because
+the front-end testbench sweeps the temperature itself.
 
-No block run here stops working at a crossing, and none misses a row. The OTA keeps its least
-margin at fast_cold_wcs, 1.2 degrees below slow_cold and 3.4 degrees below fast_cold, where
-the reset loop crosses over at its highest frequency. At slow_cold_bcs the margin is 2.8
-degrees above slow_cold, so the zero moving up costs no margin in this testbench. The column
-is lowest at slow_cold_bcs (0.714 V at 4I), where the bcs rppd raises the unit current by
-24 % over slow_cold. The comparator decides within 1.9 ns everywhere, against the 50 ns at
-1 mV that the architecture's block table sets at slow_cold.
+No block run here stops working at a crossing, and none misses a row. The passive crossings
+cost the OTA little: its least margin stays at fast_cold, with 65.3 degrees at slow_cold_bcs,
+where the zero moves up, and 68.8 degrees at fast_cold_wcs. The column is lowest at
+slow_cold_bcs (0.714 V at 4I), where the bcs rppd raises the unit current by 24 % over
+slow_cold. The comparator decides within 1.9 ns everywhere, and the clock path keeps at least
+1.3 ns before the strobe and 3.2 ns before phi1e.
 
 Open
 ----
 
-The crossings are not closed while these stand:
-
-* The integrator is not run at any crossing, because its modulator testbench did not finish
-  at typ in 1,225 CPU seconds.
-* The clock path is not run at any crossing, because its timing testbench does not exist yet.
-* The OTA figures do not include the bias block's spread, because the OTA testbench biases the
-  OTA from a behavioural current.
-* The start-up figures cover the two supply ramps only. The start from the dead state at full
-  supply is not in the start-up testbench yet.
+The integrator's own modulator testbench is not run at the crossings, because it did not finish
+at typ in 1,225 CPU seconds; the integrator is seen there through the timing testbench and the
+OTA's loop gain in its network. The chain itself runs at the four locked corners only.
 
 Running
 -------
