@@ -69,8 +69,11 @@ Run G took 36.5 minutes of wall time on 8 cores, over the 30 minutes that CI aim
 trim bench's 270 runs and the ratio bench's samples come first, in about 8 minutes, and the
 chain's twelve transients of the four corners take the rest. The conversion's two phases took
 2,042 CPU seconds at typ, 2,314 at slow_hot, 2,709 at slow_cold and 1,856 at fast_cold, and the
-offset runs 210 to 379 more, against the plan's 15 CPU minutes for the conversion. Run H, the
-same command in a fresh clone of commit 59e767b, is recorded in the closing section.
+offset runs 210 to 379 more, against the plan's 15 CPU minutes for the conversion.
+
+Run H is the same command in a fresh clone of commit 59e767b with an empty HOME, on 2026-12-21.
+It passed with the same verdicts and the same counts, codes and offsets at every corner, in 38.6
+minutes, while `make crossings` ran beside it on two cores for its first 25 minutes.
 
 The runs of the blocks at the crossings of process, supply, temperature and passives are in
 doc/crossings.rst, with their run.
