@@ -138,15 +138,17 @@ cb08bf6. The drawn array's run took 170 s of wall time on two cores and ended in
      - -0.033 to +0.065 C
      - schematic, typ
    * - unit sink current in the frontend bench
-     - 46.86 nA (schematic 50.21 nA)
+     - 46.86 nA (schematic 50.21 nA), with the bias block's replica as one 4/20 um device
      - extracted, typ
 
 The ratio row is met on the drawn array more than ten times over, and the figure moves little
-from the schematic's. The unit sinks carry 6.7 % less current than in the schematic. The bias
-block's mirror replica, which sets vbn, is still one 4/20 um device, while every drawn unit is two
-2/20 um halves, and in the kit's model two 2/20 um devices carry 6.6 % less than one 4/20 um
-device at the same gate voltage. The open items list this until the bias block's replica is split
-the same way (failure note 'Drawn unit sinks carry less current than their schematic').
+from the schematic's. In these runs the unit sinks carried 6.7 % less current than in the
+schematic, because every drawn unit is two 2/20 um halves, which in the kit's model carry 6.6 %
+less than one 4/20 um device at the same gate voltage, while the bias block's mirror replica was
+one 4/20 um device. The replica and the array's schematic are now split into the drawn halves,
+and the unit carries 50.21 nA again (failure note 'Drawn unit sinks carry less current than
+their schematic'). In the clean-clone CI run G of the README the drawn array alone reads
+-0.010 to +0.021 % with the split replica.
 
 A planted fault (tests/faults/array_gates_swapped.patch) swaps the labels of the two gate straps,
 so that the mirrors sit on vbc and the cascodes on vbn. The full run above rebuilt the layout
