@@ -65,7 +65,7 @@ class BenchError(Exception):
     pass
 
 
-Run = collections.namedtuple("Run", "name log edges means pieces points cpu stops")
+Run = collections.namedtuple("Run", "log edges means pieces points cpu stops")
 
 
 def dem_states():
@@ -461,7 +461,7 @@ class Chain:
             probes.append((grid[1]["v(acc)"][-1], grid[1]["v(len)"][-1]))
             position = reached
         means = slot_means([piece[:2] for piece in pieces], probes, run_windows(slots))
-        return Run(name, "\n".join(logs), edges, means, pieces, points, cpu, stops)
+        return Run("\n".join(logs), edges, means, pieces, points, cpu, stops)
 
     def offset_top(self):
         """The analog top with the integrator's input plate on REP in both phases."""
