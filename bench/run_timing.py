@@ -17,11 +17,13 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "bench"))
 
 import numpy as np  # noqa: E402
 
 import ngspice_run  # noqa: E402
 import spicedata  # noqa: E402
+from run_chain import BenchError as ChainError, failure_time_ns, ic_lines  # noqa: E402
 import timing  # noqa: E402
 from wrdata import DataError, read_table  # noqa: E402
 
@@ -77,21 +79,6 @@ def cut_point(start, failed_at):
     return cut
 
 
-def ic_lines(values, kinds, index):
-    """.ic of every node voltage at one grid point, but for nodes that bench sources drive."""
-    lines = []
-    for name, samples in values.items():
-        if kinds[name] != "voltage" or not name.startswith("v(") or "#" in name:
-            continue
-        node = name[2:-1]
-        if node in ("vdda", "vddd") or node.endswith("_s") or node.endswith("_d"):
-            continue
-        lines.append(f".ic v({node})={samples[index]:.9g}")
-    if not lines:
-        raise BenchError("the stopped run left no node voltages")
-    return lines
-
-
 def join(pieces):
     """One table of the pieces' rows, each piece up to where the next one starts."""
     names = list(pieces[0][1])
@@ -125,10 +112,9 @@ def main():
                 break
             except ngspice_run.SimulationError:
                 stops += 1
-                log = (folder / f"{name}.log").read_text(errors="replace")
-                match = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", log)
-                cut = None if not match or not (folder / "end.raw").exists() else \
-                    cut_point(start, start + float(match.group(1)))
+                failed_ns = failure_time_ns((folder / f"{name}.log").read_text(errors="replace"))
+                cut = None if failed_ns is None or not (folder / "end.raw").exists() else \
+                    cut_point(start, start + failed_ns * 1e-9)
                 if cut is not None:
                     pieces.append((start, read_table(folder / "timing_piece.txt")))
                     break
@@ -157,6 +143,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, DataError, KeyError, OSError, ValueError, ngspice_run.SimulationError) as error:
+    except (BenchError, ChainError, DataError, KeyError, OSError, ValueError,
+            ngspice_run.SimulationError) as error:
         print(f"timing: {error}", file=sys.stderr)
         sys.exit(1)
