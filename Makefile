@@ -14,13 +14,18 @@ CROSSINGS_CORNERS := slow_cold fast_hot_low slow_cold_bcs fast_cold_wcs typ slow
 # because it ran over 20 CPU minutes at typ alone
 CROSSINGS_BENCHES := startup ota frontend comparator timing
 
-.PHONY: all chain sim test pytest signoff pending budget venv lock clean layout layout_png crossings
+.PHONY: all chain chain_checks sim test pytest signoff pending budget venv lock clean layout layout_png crossings
 
 all: test
 
 # one conversion of the whole chain at the typical corner, controller co-simulated
 chain: layout
 	signoff sim $(CONFIG) chain --corner typ
+
+# outside CI: the gap settling, the integrator's hold over a gap and the modulator's offset at
+# every locked corner, the figures that the chain's conversion takes as given
+chain_checks: layout
+	signoff sim $(CONFIG) chain_checks --corner typ,slow_hot,slow_cold,fast_cold --out build/chain_checks
 
 # any bench at one corner while designing: make sim BENCH=ota CORNER=slow_cold
 sim: layout

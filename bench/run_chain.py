@@ -1,21 +1,35 @@
 #!/usr/bin/env python3
 """Chain bench: the whole analog top on transistors with the controller co-simulated.
 
-DC levels of COL and REP are taken in each DEM state. Three transients then run side by
-side from operating points: phase 1 of a conversion with short slots, on through the first
-gap of phase 2; phase 2 alone, from the operating point of its first DEM state with the
-controller replayed through phase 1; and one slot with the integrator's input plate on REP
-in both phases, whose ones and final integrator charge give the modulator's offset. The two
-phases may run apart because the integrator is reset at the start of each phase; the first
-run's levels at the end of phase 2's first gap, against phase 2's DC levels, show that COL and
-REP have settled there. Figures go to standard output as name = value.
+DC levels of COL and REP are taken in each DEM state, with the clock high and run low as in a
+gap. The transients take each pixel bank as one pixel of eightfold devices on one photodiode
+node (bench/pixel_bank_folded.sp): the eight pixels of a bank are identical and driven alike
+here, and the bench prints how far the folded banks' DC levels lie from the eight pixels'. The
+two phases of a conversion then run side by side. Figures go to standard output as
+name = value.
 
-A transient runs in segments that end in the middle of a gap. A segment starts from the node
-voltages at the end of the last one, and the controller model replays the edges and bits seen
-so far before it takes the clock. Where ngspice gives up inside a segment, the part before the
-last quarter period ahead of a falling edge that it passed is kept and the run goes on from
-there; where it gives up before any such point, the segment is run again with the other
-integration method or shorter steps, up to a fixed number of tries.
+Each slot runs from a quarter period before the falling edge that comes a cycle and a quarter
+ahead of run's rise, to a quarter period after run falls. The first slot of a phase starts from
+that DEM state's operating point. A later slot starts from the operating point of its own state
+for the front end (pixels, bias, array and the steering's level shifters) and from the node
+voltages where the last slot ended for everything else: in a gap the integrator's summing node
+is cut off from its input and reset switches, so it holds its charge, and the rest of the clocked
+circuit is in the same state at both points. The controller model replays the rising edges and
+bits seen so far, with the edges of a gap that was not run filled in with run low, before it
+takes the clock.
+
+With --checks the bench runs what the conversion takes as given: the last slot of phase 1 and
+the first of phase 2, each on through the gap after it, show how far COL less REP is from the
+next state's DC level where the next slot's run would start, and how far the integrator's
+charge moved in the gap; one slot with the integrator's input plate on REP in both phases gives
+the modulator's offset from its ones and its final integrator charge.
+
+Every run integrates with gear: the trapezoidal rule left ringing on the comparator's internal
+nodes and on its input after each decision, and with it the comparator decided wrongly on
+inputs of 80 mV and more (failure note 'Trapezoidal ringing in the chain'). Where ngspice gives
+up inside a slot, the part before the last quarter period ahead of a falling edge that it passed
+is kept and the run goes on from there; where it gives up before any such point, the slot runs
+again with the next of a few option sets, two periods only.
 """
 
 import collections
@@ -41,22 +55,27 @@ VREF = 0.3
 PERIOD = 488.28125e-9
 START_CYCLE = 2
 PHASE_CYCLES = SLOTS * (SLOT_CYCLES + GAP_CYCLES)
-# a run ends this many periods after its last slot's run falls, with the clock high
-SEGMENT_TAIL = 4.75
-# the controller's outputs out of reset: run low, int_reset high, the first unit on
-RESET_OUTPUTS = (0, 1, 1)
-# integration method and maximum step in ns of each try of a segment: a try that ngspice gives
-# up on, with the kit's OSDI transistors at NaN after a latch's regeneration, is followed by
-# one on another path through the same edges. At fast_cold neither 20 ns nor 5 ns steps give
-# figures that are settled yet (failure note 'Run time of the chain'); 20 ns costs a third less
-STEP_TRIES = (("trap", 20.0), ("gear", 20.0), ("trap", 5.0), ("gear", 5.0), ("trap", 1.0), ("gear", 1.0))
-# periods that a try after a stop runs before the first method takes over again
+# a slot's run starts this many periods before run rises: a quarter period before a falling
+# edge, so that the comparator decides once on the held integrator before the slot's first phi2
+LEAD = 1.25
+# and ends this many periods after run falls, with the clock high and the integrator holding
+TAIL = 0.75
+# integration method, maximum step in ns and further options of each try of a run: gear at
+# steps of at most 40 ns decided every cycle as gear at 5 ns did, within 0.4 mV of the same
+# integrator levels; a try that ngspice gives up on, with the kit's OSDI transistors at NaN
+# after a latch's regeneration, is followed by one on another path through the same edges
+STEP_TRIES = (("gear", 40.0, ""), ("gear", 10.0, ""), ("gear", 10.0, "vntol=1e-5 abstol=1e-10"),
+              ("gear", 2.0, ""), ("gear", 1.0, "vntol=1e-5 abstol=1e-10"))
+# periods that a try after a stop runs before the first option set takes over again
 RETRY_PERIODS = 2
 # cint over cin, both of 25 fF units
 CINT_OVER_CIN = 2.0
 # node voltages kept from every segment's grid
 PROBES = ("v(acc)", "v(len)", "v(col)", "v(xdut.rep)", "v(xdut.intout)", "v(xdut.xintegrator.vg)")
 HIERARCHY = ["spice/pixel_bank.sp", "spice/integrator.sp", "spice/reference_mux.sp"]
+# the transients take each pixel bank as one pixel of eightfold devices, a fifth less CPU; the
+# DC levels are taken with both, and the bench prints how far apart they are
+FOLDED = ["bench/pixel_bank_folded.sp"] + HIERARCHY[1:]
 BOARD = "bench/pixtherm_bench.sp"
 PHOTODIODE = "bench/photodiode.sp"
 
@@ -89,16 +108,47 @@ def run_windows(slots):
     return [(fall - SLOT_CYCLES, fall) for fall in run_falls(slots)]
 
 
-def segment_ends(start, end):
-    """Where the segments of a run from start to end periods end: a quarter period before the
-    falling edge in the middle of each gap, and at the run's end, with no segment shorter than a
-    gap at either end."""
-    middles = [fall + GAP_CYCLES // 2 + 0.75 for fall in run_falls(range(2 * SLOTS))]
-    return [middle for middle in middles if start + GAP_CYCLES < middle < end - GAP_CYCLES] + [end]
+def slot_bounds(slot):
+    """Where the run of one counted slot (0 to 9) starts and ends, in periods."""
+    rise, fall = run_windows([slot])[0]
+    return rise - LEAD, fall + TAIL
 
 
-def next_boundary(position, ends):
-    return next(end for end in ends if end > position)
+def held_outputs(slot):
+    """The controller's (run, int_reset, unit_on) where the run of a slot starts, in the gap
+    before it: int_reset is high through the first gap of each phase."""
+    first, second = dem_states()
+    states = first + second
+    return 0, 1 if slot % SLOTS == 0 else 0, states[slot]
+
+
+def fill_gap(edges, last, held):
+    """The edges up to last with those of a gap that was not run filled in, bits low and run low,
+    the last with the outputs held at the next run's start."""
+    filled = dict(edges)
+    for index in range(1, last):
+        filled.setdefault(index, (0, 0) + tuple(held[1:]))
+    filled[last] = (0,) + tuple(held)
+    return filled
+
+
+# the front end: the nodes that a DEM state sets, taken from its operating point where a later
+# slot starts; every other node keeps its voltage from the end of the last slot
+FRONT_END_PREFIXES = ("xdut.xcolumn.", "xdut.xreplica.", "xdut.xbias.", "xdut.xarray.", "xdut.xmux.xunit",
+                      "xbuf_unit", "pdc", "pdr", "unit_on", "xdut.on", "xdut.off")
+FRONT_END_NODES = ("col", "xdut.rep", "xdut.vbn", "xdut.vbc", "xdut.iota", "xdut.vcm", "xdut.vrst")
+
+
+def front_end(node):
+    return node in FRONT_END_NODES or node.startswith(FRONT_END_PREFIXES)
+
+
+def merged_start(state, last):
+    """.ic of a later slot's start: the front end from the state's operating point, the rest
+    from the end of the last slot; both are dictionaries of node voltages."""
+    if set(state) != set(last):
+        raise BenchError("the operating point and the last slot's end hold different nodes")
+    return {node: (state if front_end(node) else last)[node] for node in state}
 
 
 def cut_point(start, failure_ns, period=PERIOD):
@@ -106,14 +156,14 @@ def cut_point(start, failure_ns, period=PERIOD):
     before failing at failure_ns; None if it passed none after the controller has started."""
     failed_at = start + failure_ns * 1e-9 / period
     boundary = math.floor(failed_at - 0.75 - 0.01) + 0.75
-    if boundary <= start or boundary < START_CYCLE + 1.75:
+    if boundary <= start:
         return None
     return float(boundary)
 
 
 def retry_end(start, periods=RETRY_PERIODS):
     """Where a try after a stop ends: that many periods on, a quarter period before a falling edge."""
-    return math.floor(start + periods - 0.75) + 0.75 if start else START_CYCLE + periods + 0.75
+    return math.floor(start + periods - 0.75) + 0.75
 
 
 def failure_time_ns(log):
@@ -202,14 +252,6 @@ def replay_text(edges, last):
     return "\n".join(lines) + "\n"
 
 
-def zero_edges(last, held):
-    """Edges 1 to last with every bit low, the last with the outputs held: phase 1 replayed for
-    a run of phase 2 alone, whose ones1 is then never used."""
-    edges = {index: (0, 0, 1, 1) for index in range(1, last)}
-    edges[last] = (0,) + tuple(held)
-    return edges
-
-
 def parse_controller(text):
     match = re.search(r"controller: ones1 (\d+) ones2 (\d+) code (-?\d+)", text)
     if not match:
@@ -233,9 +275,9 @@ def parse_levels(text):
     return levels
 
 
-def ic_lines(values, kinds, sample=0):
-    """.ic of every node voltage at one sample, but for nodes that bench sources, bridges or probes drive."""
-    lines = []
+def ic_values(values, kinds, sample=0):
+    """Every node voltage at one sample, but for nodes that bench sources, bridges or probes drive."""
+    nodes = {}
     for name, samples in values.items():
         if kinds[name] != "voltage" or "#" in name:
             continue
@@ -243,10 +285,19 @@ def ic_lines(values, kinds, sample=0):
         if (node in ("vdda", "vddd", "rst_n", "start", "acc", "len")
                 or node.endswith("_s") or node.endswith("_d") or node.endswith("_x")):
             continue
-        lines.append(f".ic v({node})={samples[sample]:.9g}")
-    if not lines:
+        nodes[node] = samples[sample]
+    if not nodes:
         raise BenchError("the operating point gave no node voltages")
-    return lines
+    return nodes
+
+
+def format_ic(nodes):
+    return [f".ic v({node})={value:.9g}" for node, value in nodes.items()]
+
+
+def ic_lines(values, kinds, sample=0):
+    """.ic of every node voltage at one sample, but for nodes that bench sources, bridges or probes drive."""
+    return format_ic(ic_values(values, kinds, sample))
 
 
 class Chain:
@@ -263,8 +314,8 @@ class Chain:
         if result.returncode:
             raise BenchError("iverilog failed: " + result.stderr.strip())
 
-    def preamble(self, title, top="spice/pixtherm.sp", options="method=gear reltol=1e-3"):
-        includes = [self.header, self.netlist] + [str(ROOT / path) for path in HIERARCHY]
+    def preamble(self, title, top="spice/pixtherm.sp", options="method=gear reltol=1e-3", hierarchy=FOLDED):
+        includes = [self.header, self.netlist] + [str(ROOT / path) for path in hierarchy]
         includes += [str(top if pathlib.Path(top).is_absolute() else ROOT / top),
                      str(ROOT / PHOTODIODE), str(ROOT / BOARD)]
         lines = [title] + [f".include {path}" for path in includes]
@@ -275,13 +326,13 @@ class Chain:
         log, _ = ngspice_run.run(self.folder, name, "\n".join(lines + [".end"]) + "\n")
         return log
 
-    def dc_levels(self):
-        """COL and REP levels in each DEM state, with the integrator reset and the clock still, and
-        the node voltages where phase 1 starts (clock low) and where phase 2 does (clock high)."""
+    def dc_levels(self, hierarchy, name):
+        """COL and REP levels in each DEM state, with the clock high, run low and the integrator
+        reset as in the first gap of a phase, and the node voltages of each state there."""
         first, second = dem_states()
         # a teraohm from every node settles the few nodes that only junctions hold at DC
-        lines = self.preamble("chain dc levels", options="method=gear reltol=1e-3 rshunt=1e12")
-        lines += ["vclock clk_s 0 0", "vrun run_d 0 0", f"vreset int_reset_d 0 {self.vddd}"]
+        lines = self.preamble("chain dc levels", options="method=gear reltol=1e-3 rshunt=1e12", hierarchy=hierarchy)
+        lines += [f"vclock clk_s 0 {self.vddd}", "vrun run_d 0 0", f"vreset int_reset_d 0 {self.vddd}"]
         lines += [f"vunit{bit} unit_on{bit}_d 0 0" for bit in range(SLOTS)]
         lines += [".control", "set filetype=ascii"]
         for phase, states in enumerate((first, second), start=1):
@@ -290,47 +341,34 @@ class Chain:
                     level = self.vddd if state >> bit & 1 else 0.0
                     lines.append(f"alter vunit{bit} dc = {level}")
                 lines.append("op")
-                if phase == 1 and slot == 0:
-                    lines.append("write idle.raw")
+                lines.append(f"write {name}{phase}{slot}.raw")
                 lines.append("let colv = v(col)")
                 lines.append("let repv = v(xdut.rep)")
                 lines.append(f'echo "level {phase} {slot} col $&colv rep $&repv"')
-        lines.append(f"alter vclock dc = {self.vddd}")
-        lines.append("op")
-        lines.append("write idle2.raw")
         lines += [".endc"]
-        log = self.run("levels", lines)
-        starts = [ic_lines(*spicedata.read_ascii_raw(self.folder / name)) for name in ("idle.raw", "idle2.raw")]
+        log = self.run(name, lines)
+        starts = [ic_values(*spicedata.read_ascii_raw(self.folder / f"{name}{phase}{slot}.raw"))
+                  for phase in (1, 2) for slot in range(SLOTS)]
         return parse_levels(log), starts
 
-    def transient_deck(self, name, initial, bounds, step_ns, top="spice/pixtherm.sp", method="gear",
-                       held=RESET_OUTPUTS):
-        """One segment of a run with the co-simulated controller, from bounds[0] to bounds[1] periods;
-        held is the controller's (run, int_reset, unit_on) at the segment's start."""
-        first = bounds[0] == 0.0
+    def transient_deck(self, name, initial, bounds, step_ns, top, method, extra, held):
+        """One run with the co-simulated controller, from bounds[0] to bounds[1] periods, each a
+        quarter period before a falling edge; held is the controller's (run, int_reset, unit_on)
+        at the start."""
         stop = (bounds[1] - bounds[0]) * PERIOD
-        reset_off = 0.75 * PERIOD
-        start_on = (START_CYCLE - 0.5) * PERIOD
         low, high = 0.4 * self.vddd, 0.6 * self.vddd
         pins = [("slot", bit, SLOT_CYCLES >> bit & 1) for bit in range(11, -1, -1)]
         pins += [("gap", bit, GAP_CYCLES >> bit & 1) for bit in range(7, -1, -1)]
         digital = " ".join(f"d{kind}{bit}" for kind, bit, _ in pins)
-        # interp writes the solution on a grid of quarter periods, segment boundaries among them
-        lines = self.preamble(f"chain transient {name}", top, f"method={method} reltol=1e-3 interp")
-        lines.append("* clock with real edges, falling at every whole period")
-        if first:
-            lines.append(f"vclock clk_s 0 pulse(0 {{vddd}} {PERIOD / 2 - 0.5e-9:.6g} 1n 1n "
-                         f"{PERIOD / 2 - 1e-9:.6g} {PERIOD:.8g})")
-            lines.append("* reset for the first half cycle, then start for one cycle")
-            lines.append(f"vreset_n rst_n 0 pwl(0 0 {reset_off:.6g} 0 {reset_off + 1e-9:.6g} {{vddd}})")
-            lines.append(f"vstart start 0 pwl(0 0 {start_on:.6g} 0 {start_on + 1e-9:.6g} {{vddd}} "
-                         f"{start_on + PERIOD:.6g} {{vddd}} {start_on + PERIOD + 1e-9:.6g} 0)")
-        else:
-            # a later segment starts a quarter period before a falling edge, with the clock high
-            lines.append(f"vclock clk_s 0 pulse({{vddd}} 0 {PERIOD / 4 - 0.5e-9:.6g} 1n 1n "
-                         f"{PERIOD / 2 - 1e-9:.6g} {PERIOD:.8g})")
-            lines.append("vreset_n rst_n 0 {vddd}")
-            lines.append("vstart start 0 0")
+        # interp writes the solution on a grid of quarter periods, the runs' ends among them
+        options = f"method={method} reltol=1e-3 interp" + (f" {extra}" if extra else "")
+        lines = self.preamble(f"chain transient {name}", top, options)
+        lines += [
+            "* clock with real edges, high at the start and falling a quarter period later",
+            f"vclock clk_s 0 pulse({{vddd}} 0 {PERIOD / 4 - 0.5e-9:.6g} 1n 1n {PERIOD / 2 - 1e-9:.6g} {PERIOD:.8g})",
+            "vreset_n rst_n 0 {vddd}",
+            "vstart start 0 0",
+        ]
         lines += [
             "* the controller takes the clock at the source: the pin's own wiggle at threshold made extra events",
             "aclock_in [clk_s] [dclk] clock_in",
@@ -368,7 +406,8 @@ class Chain:
         lines += initial
         lines += [
             ".control",
-            # xspice cuts trtol to 1 for its code models; 7 is the analog default (20 stalled the run)
+            # xspice cuts trtol to 1 for its code models; 7 is the analog default, and gear at 14
+            # let the comparator decide wrongly on inputs of 80 mV and more
             "set xtrtol=7",
             "set filetype=ascii",
             # the step limit bounds the quiet parts of each period; a run that ngspice gives up on
@@ -381,18 +420,18 @@ class Chain:
         ]
         return "\n".join(lines) + "\n"
 
-    def piece(self, folder, name, initial, start, target, top, held):
+    def piece(self, folder, name, initial, start, target, top, held, tries):
         """Run from start towards target periods. Returns how far the run got, with the log up to
         there, the node voltages there, the probes' grid up to there, CPU seconds, time points and
         the runs that stopped."""
         cpu, points, stops = 0.0, 0, 0
         raw = pathlib.Path(folder) / "end.raw"
-        for tries, (method, step_ns) in enumerate(STEP_TRIES, start=1):
+        for count, (method, step_ns, extra) in enumerate(tries, start=1):
             # a try after a stop runs only past the edges that stopped the last one, so that the
-            # first try's method takes the rest of the segment again
-            if tries > 1:
+            # first try's options take the rest of the slot again
+            if count > 1:
                 target = min(target, retry_end(start))
-            deck = self.transient_deck(name, initial, (start, target), step_ns, top, method, held)
+            deck = self.transient_deck(name, initial, (start, target), step_ns, top, method, extra, held)
             if raw.exists():
                 raw.unlink()
             try:
@@ -402,7 +441,7 @@ class Chain:
                 seconds = error.cpu
                 stops += 1
                 log_path = pathlib.Path(folder) / f"{name}.log"
-                kept = log_path.rename(log_path.with_name(f"{name}.try{tries}.log"))
+                kept = log_path.rename(log_path.with_name(f"{name}.try{count}.log"))
                 log = kept.read_text(errors="replace")
                 failed_ns = failure_time_ns(log)
                 reached = None if failed_ns is None or not raw.exists() else cut_point(start, failed_ns)
@@ -421,45 +460,52 @@ class Chain:
             grid = (values["time"][:index + 1], {probe: values[probe][:index + 1] for probe in PROBES})
             last = int(round(reached - 0.75))
             log = trim_log(log, last, local * 1e9)
-            return reached, log, ic_lines(values, kinds, sample=index), grid, cpu, points, stops
-        raise BenchError(f"{name}: ngspice gave up before the first boundary in all {len(STEP_TRIES)} "
+            return reached, log, ic_values(values, kinds, sample=index), grid, cpu, points, stops
+        raise BenchError(f"{name}: ngspice gave up before the first boundary in all {len(tries)} "
                          f"tries; the last is in {kept}")
 
-    def chain_run(self, name, slots, initial, start, end, edges=None, top="spice/pixtherm.sp"):
-        """One transient from start to end periods in segments, over the counted slots given (0 to
-        9); edges are the controller's rising edges before start, to be replayed. Returns the run
-        with its log, edges, mean input of each slot, the probes' grid of each segment, and the time
-        points, CPU seconds and stopped runs of all its ngspice runs."""
+    def chain_run(self, name, slots, states, ends=None, top="spice/pixtherm.sp", tries=STEP_TRIES):
+        """The runs of the counted slots given (0 to 9), one after another; states are the node
+        voltages of every DEM state's operating point, and ends takes the run of a slot on to
+        another end, in periods (through the next gap, to the next slot's start). Returns the run with its log, edges, mean input of each slot,
+        the probes' grid of each piece, and the time points, CPU seconds and stopped runs of all
+        its ngspice runs."""
         folder = self.folder / name
         folder.mkdir(exist_ok=True)
         ngspice_run.write_spiceinit(folder)
         replay = folder / "replay.txt"
-        if replay.exists():
-            replay.unlink()
-        edges = dict(edges or {})
-        logs, pieces, probes = [], [], []
+        edges, logs, pieces, probes = {}, [], [], []
         points, cpu, stops = 0, 0.0, 0
-        position, ends = start, segment_ends(start, end)
-        while position < end:
-            target = next_boundary(position, ends)
-            held = RESET_OUTPUTS
-            if position:
-                last = int(round(position - 0.75))
+        initial = None
+        for order, slot in enumerate(slots):
+            start, stop = slot_bounds(slot)
+            stop = (ends or {}).get(slot, stop)
+            held = held_outputs(slot)
+            last = int(round(start - 0.75))
+            if order == 0 or pieces[-1][1] < start:
+                # a new start: the first slot from its operating point, a later one from its
+                # operating point's front end and the last slot's end for the rest
+                initial = states[slot] if order == 0 else merged_start(states[slot], initial)
+                edges = fill_gap(edges, last, held)
+            position = start
+            while position < stop:
+                if position != start:
+                    last = int(round(position - 0.75))
+                    held = edges[last][1:]
                 replay.write_text(replay_text(edges, last))
-                held = edges[last][1:]
-            index = len(pieces)
-            reached, log, initial, grid, seconds, count, failed = self.piece(
-                folder, f"{name}{index}", initial, position, target, top, held)
-            cpu += seconds
-            points += count
-            stops += failed
-            if "controller: replay mismatch" in log:
-                raise BenchError(f"{name}{index}: the controller's replay did not reach the last segment's state")
-            edges.update(parse_edges(log))
-            logs.append(log)
-            pieces.append((position, reached) + grid)
-            probes.append((grid[1]["v(acc)"][-1], grid[1]["v(len)"][-1]))
-            position = reached
+                index = len(pieces)
+                reached, log, initial, grid, seconds, count, failed = self.piece(
+                    folder, f"{name}{index}", format_ic(initial), position, stop, top, held, tries)
+                cpu += seconds
+                points += count
+                stops += failed
+                if "controller: replay mismatch" in log:
+                    raise BenchError(f"{name}{index}: the controller's replay did not reach the held outputs")
+                edges.update(parse_edges(log))
+                logs.append(log)
+                pieces.append((position, reached) + grid)
+                probes.append((grid[1]["v(acc)"][-1], grid[1]["v(len)"][-1]))
+                position = reached
         means = slot_means([piece[:2] for piece in pieces], probes, run_windows(slots))
         return Run("\n".join(logs), edges, means, pieces, points, cpu, stops)
 
@@ -474,25 +520,26 @@ class Chain:
         return path
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+def prepare(folder):
     chain = Chain(folder)
     ngspice_run.write_spiceinit(folder)
     chain.compile_controller()
+    levels, _ = chain.dc_levels(HIERARCHY, "levels")
+    folded, states = chain.dc_levels(FOLDED, "states")
+    apart = max(abs(levels[key][0] - levels[key][1] - folded[key][0] + folded[key][1]) for key in levels)
+    print(f"fold_check_uv = {1e6 * apart:.3f}")
+    return chain, levels, states
 
-    levels, (phase_one_start, phase_two_start) = chain.dc_levels()
-    first, second = list(range(SLOTS)), list(range(SLOTS, 2 * SLOTS))
-    # phase 2 starts where the last slot of phase 1 ends; phase 1 runs on to the end of that gap
-    split = run_falls([SLOTS - 1])[0] + 0.75
-    settled = split + GAP_CYCLES - 1
-    held = (0, 1, dem_states()[1][0])
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        one = pool.submit(chain.chain_run, "phase1", first, phase_one_start, 0.0, settled)
-        two = pool.submit(chain.chain_run, "phase2", second, phase_two_start, split,
-                          run_falls(second)[-1] + SEGMENT_TAIL, zero_edges(int(split - 0.75), held))
-        offset = pool.submit(chain.chain_run, "offset", [0], phase_one_start, 0.0,
-                             run_falls([0])[0] + SEGMENT_TAIL, None, chain.offset_top())
-        one, two, offset = one.result(), two.result(), offset.result()
+
+def conversion(folder):
+    """Both phases of a conversion, side by side; phase 2's last slot runs on until the
+    controller has its result."""
+    chain, levels, states = prepare(folder)
+    done = run_falls([2 * SLOTS - 1])[0] + 4.75
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        one = pool.submit(chain.chain_run, "phase1", list(range(SLOTS)), states)
+        two = pool.submit(chain.chain_run, "phase2", list(range(SLOTS, 2 * SLOTS)), states, {2 * SLOTS - 1: done})
+        one, two = one.result(), two.result()
 
     ones = (count_ones(one.edges), count_ones(two.edges))
     if parse_phase_one(one.log) != ones[0] or parse_controller(two.log)[1] != ones[1]:
@@ -507,10 +554,38 @@ def main():
         print(f"predicted_from_run_{phase} = {predicted_count(window):.3f}")
         print(f"ones_{phase} = {ones[phase - 1]}")
     print(f"code = {ones[0] - ones[1]}")
+    print(f"tran_points = {one.points + two.points}")
+    print(f"tran_cpu_s = {one.cpu + two.cpu:.1f}")
+    # runs that ngspice gave up on; their points and CPU are in the figures above
+    print(f"tran_stops = {one.stops + two.stops}")
+    for phase in (1, 2):
+        inputs = [levels[(phase, slot)][0] - levels[(phase, slot)][1] for slot in range(SLOTS)]
+        print(f"count_error = {ones[phase - 1] - predicted_count(inputs):.3f}")
 
-    # COL less REP at the end of phase 2's first gap, against its DC level
-    level = value_at(one.pieces, settled, "v(col)") - value_at(one.pieces, settled, "v(xdut.rep)")
-    print(f"gap_settling_mv = {1e3 * (level - levels[(2, 0)][0] + levels[(2, 0)][1]):.4f}")
+
+def checks(folder):
+    """What the conversion's runs take as given, side by side: the last slot of phase 1 and the
+    first of phase 2, each run on through the gap after it to where the next slot's run starts,
+    and one slot with the integrator's input plate on REP for the modulator's offset."""
+    chain, levels, states = prepare(folder)
+    last, first = SLOTS - 1, SLOTS
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        between = pool.submit(chain.chain_run, "between", [last], states, {last: slot_bounds(first)[0]})
+        within = pool.submit(chain.chain_run, "within", [first], states, {first: slot_bounds(first + 1)[0]})
+        offset = pool.submit(chain.chain_run, "offset", [0], states, None, chain.offset_top())
+        between, within, offset = between.result(), within.result(), offset.result()
+
+    # COL less REP where the next slot's run starts, against that state's DC level
+    for name, run, slot, state in (("gap_settling_mv", between, first, (2, 0)),
+                                   ("inner_gap_settling_mv", within, first + 1, (2, 1))):
+        position = slot_bounds(slot)[0]
+        level = value_at(run.pieces, position, "v(col)") - value_at(run.pieces, position, "v(xdut.rep)")
+        print(f"{name} = {1e3 * (level - levels[state][0] + levels[state][1]):.4f}")
+    # the voltage across cint over the gap within phase 2, which the conversion does not run
+    held = [value_at(within.pieces, position, "v(xdut.intout)")
+            - value_at(within.pieces, position, "v(xdut.xintegrator.vg)")
+            for position in (slot_bounds(first)[1], slot_bounds(first + 1)[0])]
+    print(f"gap_hold_mv = {1e3 * (held[1] - held[0]):.4f}")
 
     # voltage across cint just after the reset opens, and after the slot
     rise = run_windows([0])[0][0] + 0.25
@@ -525,21 +600,24 @@ def main():
     print(f"cycle_offset_mv = {1e3 * cycles:.4f}")
     print(f"reset_offset_mv = {1e3 * reset:.4f}")
     print(f"offset_mv = {1e3 * (cycles + reset):.4f}")
+    print(f"checks_cpu_s = {between.cpu + within.cpu + offset.cpu:.1f}")
+    print(f"checks_stops = {between.stops + within.stops + offset.stops}")
 
-    print(f"tran_points = {one.points + two.points}")
-    print(f"tran_cpu_s = {one.cpu + two.cpu:.1f}")
-    print(f"offset_tran_cpu_s = {offset.cpu:.1f}")
-    # runs that ngspice gave up on, in all three transients; their points and CPU are in the figures above
-    print(f"tran_stops = {one.stops + two.stops + offset.stops}")
-    for phase in (1, 2):
-        inputs = [levels[(phase, slot)][0] - levels[(phase, slot)][1] for slot in range(SLOTS)]
-        print(f"count_error = {ones[phase - 1] - predicted_count(inputs):.3f}")
+
+def main(arguments):
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    if arguments == ["--checks"]:
+        checks(folder)
+    elif not arguments:
+        conversion(folder)
+    else:
+        raise BenchError("usage: run_chain.py [--checks]")
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (BenchError, DataError, ngspice_run.SimulationError, KeyError, OSError, ValueError) as error:
         print(f"chain: {error}", file=sys.stderr)
         sys.exit(1)

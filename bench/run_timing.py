@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Timing bench: bench/timing.sp with the corner's models, over 16 clock periods.
+"""Timing bench: bench/timing.sp with the corner's models, over ten clock periods.
 
 The kit's transistors now and then run to NaN at a clock edge, which stops the transient
 (failure note 'Long transients stopped by NaN in the transistor models'). As in the chain
@@ -29,11 +29,12 @@ from wrdata import DataError, read_table  # noqa: E402
 
 DECK = ROOT / "bench" / "timing.sp"
 PERIOD = 488.28125e-9
-STOP = 8e-6
+STOP = 5e-6
 # the integrator's reset ends after the second falling edge; no piece starts before
 FIRST_CUT = 2.75 * PERIOD
-# options of each try of a piece, after the deck's own
-TRIES = ("", "method=trap", "vntol=1e-6 abstol=1e-11", "method=trap vntol=1e-6 abstol=1e-11")
+# options of each try of a piece, after the deck's own; all of them gear, since the trapezoidal
+# rule leaves ringing on the comparator's nodes (failure note 'Trapezoidal ringing in the chain')
+TRIES = ("", "vntol=1e-6 abstol=1e-11", "rshunt=1e9", "reltol=1e-4")
 VECTORS = ("v(vdda) v(xdut.phi2) v(xdut.phi2e) v(xdut.phi1e) v(xdut.strobe) v(xdut.bith) v(xdut.bithb) "
            "v(xdut.xcomparator.outp) v(xdut.xcomparator.outn) v(xdut.xintegrator.vg) v(xdut.intout) "
            "v(xdut.vcm) v(run)")

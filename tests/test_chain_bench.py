@@ -33,30 +33,44 @@ def test_slots_of_both_phases_follow_one_another():
     assert chain.run_windows([5]) == [(258, 290)]
 
 
-def test_segments_end_in_the_middle_of_each_gap():
-    # phase 1 runs on to the end of phase 2's first gap, without a short segment at its end
-    assert chain.segment_ends(0.0, 257.75) == [58.75, 106.75, 154.75, 202.75, 257.75]
-    # phase 2 from the end of phase 1's last slot to the controller's done
-    assert chain.segment_ends(242.75, 486.75) == [298.75, 346.75, 394.75, 442.75, 486.75]
-    # a single slot is one segment
-    assert chain.segment_ends(0.0, 54.75) == [54.75]
-    # every end is a quarter period before a falling edge
-    assert all(end % 1 == 0.75 for end in chain.segment_ends(0.0, 486.75))
+def test_a_slot_runs_from_a_cycle_and_a_quarter_before_its_rise():
+    # slot 1 of phase 1 rises at 18 and falls at 50; its run starts and ends with the clock high
+    assert chain.slot_bounds(0) == (16.75, 50.75)
+    assert chain.slot_bounds(5) == (256.75, 290.75)
+    assert all(bound % 1 == 0.75 for slot in range(10) for bound in chain.slot_bounds(slot))
 
 
-def test_next_boundary_after_a_cut():
-    ends = [58.75, 106.75, 154.75]
-    assert chain.next_boundary(0.0, ends) == 58.75
-    assert chain.next_boundary(58.75, ends) == 106.75
-    assert chain.next_boundary(70.75, ends) == 106.75
+def test_held_outputs_in_the_gap_before_each_slot():
+    # the first gap of each phase holds the integrator in reset; the unit is the slot's own
+    assert chain.held_outputs(0) == (0, 1, 0b00001)
+    assert chain.held_outputs(1) == (0, 0, 0b00010)
+    assert chain.held_outputs(5) == (0, 1, 0b11110)
+    assert chain.held_outputs(9) == (0, 0, 0b01111)
 
 
-def test_segments_hold_one_slot_each():
-    ends = chain.segment_ends(0.0, 257.75)
-    bounds = list(zip([0.0] + ends[:-1], ends))
-    windows = chain.run_windows(range(5))
-    for start, end in bounds:
-        assert sum(1 for rise, fall in windows if start < fall and rise < end) == 1
+def test_a_gap_not_run_is_filled_with_run_low():
+    edges = {1: (0, 0, 1, 1), 2: (1, 1, 0, 1), 3: (1, 1, 0, 1)}
+    filled = chain.fill_gap(edges, 6, (0, 0, 2))
+    assert filled[2] == (1, 1, 0, 1)
+    assert filled[4] == filled[5] == (0, 0, 0, 2)
+    assert filled[6] == (0, 0, 0, 2)
+    assert chain.count_ones(filled) == 2
+    assert chain.replay_text(filled, 6) == "6 2 0 0 2\n0\n1\n1\n0\n0\n0\n"
+    # from nothing, the whole first gap of a phase with the integrator in reset
+    first = chain.fill_gap({}, 16, chain.held_outputs(0))
+    assert sorted(first) == list(range(1, 17)) and chain.count_ones(first) == 0
+
+
+def test_a_later_slot_starts_from_its_front_end_and_the_held_integrator():
+    state = {"col": 0.95, "xdut.rep": 0.94, "xdut.xarray.n3": 1.0, "xdut.intout": 1.65,
+             "xdut.xintegrator.vg": 1.65, "xdut.xcomparator.outp": 3.3, "unit_on1": 1.2}
+    last = {"col": 0.96, "xdut.rep": 0.93, "xdut.xarray.n3": 0.9, "xdut.intout": 1.71,
+            "xdut.xintegrator.vg": 1.649, "xdut.xcomparator.outp": 0.0, "unit_on1": 0.0}
+    merged = chain.merged_start(state, last)
+    assert merged == {"col": 0.95, "xdut.rep": 0.94, "xdut.xarray.n3": 1.0, "xdut.intout": 1.71,
+                      "xdut.xintegrator.vg": 1.649, "xdut.xcomparator.outp": 0.0, "unit_on1": 1.2}
+    with pytest.raises(chain.BenchError):
+        chain.merged_start(state, {"col": 0.96})
 
 
 def test_slot_means_add_the_segments_of_each_slot():
@@ -96,13 +110,6 @@ def test_replay_lists_every_bit_and_the_last_outputs():
     edges = {1: (1, 0, 1, 1), 2: (0, 0, 1, 1), 3: (1, 1, 0, 2)}
     assert chain.replay_text(edges, 3) == "3 2 1 0 2\n1\n0\n1\n"
     assert chain.replay_text(edges, 2) == "2 2 0 1 1\n1\n0\n"
-
-
-def test_zero_replay_ends_with_the_held_outputs():
-    edges = chain.zero_edges(4, (0, 1, 30))
-    assert chain.replay_text(edges, 4) == "4 2 0 1 30\n0\n0\n0\n0\n"
-    # phase 1 replayed with every bit low counts nothing
-    assert chain.count_ones(edges) == 0
 
 
 def test_ones_are_the_bits_seen_with_run_high():
@@ -197,9 +204,6 @@ def test_cut_point_is_the_last_boundary_before_the_failure():
     assert chain.cut_point(12.75, (19.75 - 12.75) * period_ns + 1) == 18.75
     # a failure before the first boundary keeps nothing
     assert chain.cut_point(12.75, 0.5 * period_ns) is None
-    # nothing before the controller has taken its start
-    assert chain.cut_point(0.0, 3.5 * period_ns) is None
-    assert chain.cut_point(0.0, 4.5 * period_ns) == 3.75
 
 
 def test_failure_time_is_read_from_the_log():
@@ -223,6 +227,3 @@ def test_trim_log_drops_what_came_after_the_cut():
 def test_a_retry_runs_two_periods_to_a_quarter_before_a_falling_edge():
     assert chain.retry_end(28.75) == 30.75
     assert chain.retry_end(242.75) == 244.75
-    # from the start, past the controller's start
-    assert chain.retry_end(0.0) == 4.75
-    assert chain.retry_end(0.0) > chain.START_CYCLE + 1.75

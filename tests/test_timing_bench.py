@@ -23,9 +23,9 @@ def test_deck_takes_the_models_cells_and_absolute_includes():
 
 def test_a_later_piece_shifts_its_sources_and_starts_from_the_node_voltages():
     start = 3.75 * PERIOD
-    lines = bench.deck_text("h", "c", "method=trap", start, [".ic v(col)=0.95"]).splitlines()
+    lines = bench.deck_text("h", "c", "rshunt=1e9", start, [".ic v(col)=0.95"]).splitlines()
     assert any(line.startswith(".param") and f"start={start:.9g}" in line for line in lines)
-    assert ".ic v(col)=0.95" in lines and ".options method=trap" in lines
+    assert ".ic v(col)=0.95" in lines and ".options rshunt=1e9" in lines
     tran = next(line for line in lines if line.startswith("tran "))
     assert float(tran.split()[2]) == pytest.approx(bench.STOP - start, rel=1e-6)
 
