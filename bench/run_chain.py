@@ -62,10 +62,13 @@ LEAD = 1.25
 TAIL = 0.75
 # integration method, maximum step in ns and further options of each try of a run: gear at
 # steps of at most 40 ns decided every cycle as gear at 5 ns did, within 0.4 mV of the same
-# integrator levels; a try that ngspice gives up on, with the kit's OSDI transistors at NaN
-# after a latch's regeneration, is followed by one on another path through the same edges
-STEP_TRIES = (("gear", 40.0, ""), ("gear", 10.0, ""), ("gear", 10.0, "vntol=1e-5 abstol=1e-10"),
-              ("gear", 2.0, ""), ("gear", 1.0, "vntol=1e-5 abstol=1e-10"))
+# integrator levels, and the first try's looser node and current tolerances (10 uV, 0.1 nA)
+# stopped half as often at slow_cold for a twentieth less CPU; a try that ngspice gives up on, with the kit's OSDI
+# transistors at NaN after a latch's regeneration, is followed by one on another path
+# through the same edges
+STEP_TRIES = (("gear", 40.0, "vntol=1e-5 abstol=1e-10"), ("gear", 10.0, ""),
+              ("gear", 10.0, "vntol=1e-5 abstol=1e-10"), ("gear", 2.0, ""),
+              ("gear", 1.0, "vntol=1e-5 abstol=1e-10"))
 # periods that a try after a stop runs before the first option set takes over again
 RETRY_PERIODS = 2
 # cint over cin, both of 25 fF units
@@ -524,18 +527,20 @@ def prepare(folder):
     chain = Chain(folder)
     ngspice_run.write_spiceinit(folder)
     chain.compile_controller()
-    levels, _ = chain.dc_levels(HIERARCHY, "levels")
-    folded, states = chain.dc_levels(FOLDED, "states")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        eight = pool.submit(chain.dc_levels, HIERARCHY, "levels")
+        one = pool.submit(chain.dc_levels, FOLDED, "states")
+        (levels, _), (folded, states) = eight.result(), one.result()
     apart = max(abs(levels[key][0] - levels[key][1] - folded[key][0] + folded[key][1]) for key in levels)
     print(f"fold_check_uv = {1e6 * apart:.3f}")
     return chain, levels, states
 
 
 def conversion(folder):
-    """Both phases of a conversion, side by side; phase 2's last slot runs on until the
-    controller has its result."""
+    """Both phases of a conversion, side by side; phase 2's last slot runs on past the rising
+    edge after run falls, where the controller asserts done."""
     chain, levels, states = prepare(folder)
-    done = run_falls([2 * SLOTS - 1])[0] + 4.75
+    done = run_falls([2 * SLOTS - 1])[0] + 1.75
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         one = pool.submit(chain.chain_run, "phase1", list(range(SLOTS)), states)
         two = pool.submit(chain.chain_run, "phase2", list(range(SLOTS, 2 * SLOTS)), states, {2 * SLOTS - 1: done})

@@ -6,7 +6,7 @@ clock path and phi2 settling of the analog top
 .include bench/photodiode.sp
 .include bench/pixtherm_bench.sp
 * a teraohm from every node lets the operating point settle the plates that float while run is low;
-* the tighter vntol and abstol carry the run through a falling clock edge at fast_cold, where the
+* the looser vntol and abstol carry the run through a falling clock edge at fast_cold, where the
 * kit's transistors otherwise went to NaN
 .options method=gear reltol=1e-3 rshunt=1e12 vntol=1e-5 abstol=1e-10
 

@@ -33,13 +33,14 @@ not built yet, the row says so and the part stands in the open items of the sign
      - serious
      - Bottom-plate switching with complementary switches. The chain bench predicts each phase's
        count from the DC levels, as the specification states, and prints beside it the prediction
-       from the levels seen during the run and the modulator offset from a run with the input
-       plate on REP in both phases.
+       from the levels seen during the run; `make chain_checks` reads the modulator offset from a
+       slot with the input plate on REP in both phases.
      - chain bench, count_error_typ and count_error at every corner. The first whole run at
        typ counted 6 short in phase 1, a modulator offset of about -10 mV (failure note
-       'Modulator offset of about -10 mV in the chain'). With the virtual-ground switches'
-       pmos halves twice as wide, run D of the README's results counted within 2 counts of
-       the prediction in both phases at every corner, with offsets of 0.0 to -1.9 mV.
+       'Modulator offset of about -10 mV in the chain'). In run I of the README's results the
+       counts lie within -0.18 to +1.95 of the prediction, the larger in phase 2, where the
+       switched input capacitor's load is the larger; the offset reads -0.03 to +0.72 mV at the
+       locked corners (run J).
    * - R3
      - A trim at 0 and 65 C multiplies an independent error by 1.68 at -20 and 85 C and turns
        +-0.3 C of curvature into 0.37 C, so the plan's linear sum reached 1.79 C.
@@ -81,11 +82,10 @@ not built yet, the row says so and the part stands in the open items of the sign
      - moderate
      - The chain bench starts from the operating point. The power bench runs short transients in
        the I, 4I and gap states and weights them by 3200 and 64 cycles.
-     - chain bench (prints its time points and CPU seconds), power bench. In run D of the
-       README's results the conversion at typ took 110,046 time points, under the plan's
-       120,000, and 1,373 CPU seconds beside seven other transients, over its 15 CPU minutes
-       (failure note 'Long transients stopped by NaN in the transistor models'); that target
-       stands in the open items.
+     - chain bench (prints its time points and CPU seconds), power bench. In run I of the
+       README's results the conversion took 77,143 to 83,833 time points a corner, under the
+       plan's 120,000, and 1,889 to 2,456 CPU seconds, over its 15 CPU minutes (failure note
+       'Run time of the chain'); that target stands in the open items.
    * - R9
      - The ratio bench averaged unit currents over the DEM states. Each unit is on in one state of
        phase 1 and in four of phase 2, so the ratio of mean currents is 4 by identity. Units of
@@ -126,13 +126,15 @@ not built yet, the row says so and the part stands in the open items of the sign
      - serious
      - The strobe is the clkb edge gated by the late phi2 through an inverter and two delay
        stages, so it rises only after phi2 (late) has fallen. One delay line of ten stages sets
-       both non-overlap gaps, and phi1e also waits for the late phi2. Every right-plate pmos half
+       both non-overlap gaps (four stages now, failure note 'Run time of the chain'), and phi1e
+       also waits for the late phi2. Every right-plate pmos half
        is 0.55 um, where its channel charge at vcm equals the 0.3 um nmos half's (1.03 fC at typ;
        the balance lies at 0.51 to 0.61 um over the corners).
      - timing bench at every corner, rows strobe_after_phi2 and bit_before_phi1e of the project's
-       own configuration (at least 1 ns): strobe 1.30 to 2.92 ns after phi2, bit 4.07 to 10.2 ns
-       before phi1e (run T of the README's results). The chain's offset run reads the modulator
-       offset from the integrator's charge to well under 0.2 mV.
+       own configuration (at least 1 ns): strobe 1.31 to 2.94 ns after phi2, bit 3.55 to 8.43 ns
+       before phi1e (run I of the README's results). `make chain_checks` reads the modulator
+       offset from the integrator's charge to well under 0.2 mV: -0.03 to +0.72 mV (run J), once
+       the chain integrates with gear (failure note 'Trapezoidal ringing in the chain').
    * - R13
      - The crossings that the specification asks for (slow and cold, fast and hot at low supply,
        passives against transistors) were neither run nor listed. The OTA's zero moves about twice
@@ -150,7 +152,7 @@ not built yet, the row says so and the part stands in the open items of the sign
        whose divider gives vcm. The reset copy closes int_reset with phi1 and phi1e. The margins
        moved by at most 2 degrees, almost all from the bias current, and the least was 70.4
        degrees (fast_cold, reset). With the OTA of R18 it is 64.7 degrees (fast_cold, reset).
-     - ota bench at every corner (run E of the README's results).
+     - ota bench at every corner (run I of the README's results).
    * - R15
      - The start-up row timed supply ramps only, and a ramp's coupling starts the core even with
        the start-up's kick removed, so the row could not fail. From the dead state at full supply
@@ -158,10 +160,10 @@ not built yet, the row says so and the part stands in the open items of the sign
      - moderate
      - The startup bench adds a start from the dead state at full supply, held through the
        operating point and released at t = 0, and the row takes the worst of the two ramps and
-       this start. The design leaves the dead state in 9.3 to 15.0 us. With the kick removed the
+       this start. The design leaves the dead state in 10.8 to 17.1 us (run I). With the kick removed the
        core stays dead through the 500 us window at every corner (at slow_hot np sags by 0.1 V
        through leakage in that time), so no path but the kick starts it within the limit.
-     - startup bench at every corner (run F of the README's results), scripts/startup.py and its
+     - startup bench at every corner (run I of the README's results), scripts/startup.py and its
        tests, and the planted fault that ties the start-up pull-up's gate to vdda. That fault
        passes both ramps and misses the row from the dead state at every corner.
    * - R16
@@ -170,14 +172,17 @@ not built yet, the row says so and the part stands in the open items of the sign
        cut into segments of twelve periods.
      - serious
      - The two phases run side by side from their own operating points, since the integrator is
-       reset at each phase's start; the first run goes on through phase 2's first gap and prints
-       how far COL less REP is from its DC level there. The offset run is one slot, read from the
-       integrator's charge. Segments end in the middle of each gap. The stops at latch edges
-       remain after R12, so the cut-and-go-on of a stopped segment stays. Steps are capped at
-       20 ns; at fast_cold neither 20 ns nor 5 ns gives settled figures yet (failure note 'Run
-       time of the chain'). The trim bench takes only the operating points it needs.
-     - chain bench at every corner; CI's wall time in the README, and the row chain_cpu in the
-       open items until the conversion takes at most 15 CPU minutes at every corner.
+       reset at each phase's start. Only the slots run: a later slot starts from its DEM state's
+       operating point for the front end and from the last slot's end for the integrator and the
+       clocked circuit, and `make chain_checks` shows outside CI that COL less REP is within
+       0.03 mV of the next state's DC level where that run starts. The transients take each
+       pixel bank as one pixel of eightfold devices. They integrate with gear, since the
+       trapezoidal rule decided wrongly (failure note 'Trapezoidal ringing in the chain'), and a
+       stopped run is still cut at the last quarter period before a falling edge and gone on
+       with. The trim bench takes only the operating points it needs, and the power and timing
+       benches run shorter (failure note 'Run time of the chain').
+     - CI's wall time in the README: 29.3 minutes in run I. The row chain_cpu stays in the open
+       items until the conversion takes at most 15 CPU minutes at every corner.
    * - R17
      - The datasheet and the crossings were parts of the specification not built and not listed
        in the open items.
@@ -193,4 +198,4 @@ not built yet, the row says so and the part stands in the open items of the sign
        the loop crosses over at 4.6 to 6.4 MHz in phi2 and keeps 64.7 deg or more in reset
        (failure note 'Virtual ground not settled at the end of phi2').
      - timing bench at every corner, row phi2_settling of the project's own configuration (within
-       +-0.5 %): 0.001 to 0.115 % (run T of the README's results).
+       +-0.5 %): -0.002 to 0.104 % (run I of the README's results).

@@ -88,3 +88,8 @@ Later runs
   slot's mean input 0.3 mV lower than gear. The 5 ns runs took about 12,000 time
   points and 160 CPU seconds for the slot's 55 periods, the 1 ns run 36,700 points
   and 340 seconds.
+
+  The trapezoidal rule has since been dropped from the chain and the timing bench:
+  it decided the comparator wrongly (failure note 'Trapezoidal ringing in the chain').
+  With gear at steps of at most 40 ns the stops remain, 2 to 38 a corner in a
+  conversion, and the cut-and-go-on handles them as before.

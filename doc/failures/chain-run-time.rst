@@ -2,66 +2,64 @@ Run time of the chain
 =====================
 
 What failed
-  In the last whole run before this change, the conversion at typ took 110,046 time
-  points and 1,373 CPU seconds, and on a busier machine of the same kind 2,490 to
-  3,440 CPU seconds at a corner, with CI at 37 and 69 minutes against 30. Each corner
-  ran the conversion (480 periods) and a five-slot offset run (250 periods) in
-  segments of twelve periods.
+  The clean-clone CI runs of commits 3f8cfe5 and 59e767b (runs G and H of the README's
+  earlier results) took 36.5 and 38.6 minutes against 30. The conversion took 1,856 to
+  2,709 CPU seconds at a corner with the trapezoidal rule and steps of at most 20 ns,
+  the offset runs 193 to 379 more, and the power bench at typ ran for 17.5 minutes.
+  Those runs also integrated with the wrong method (failure note 'Trapezoidal ringing
+  in the chain'); gear, which decides every cycle correctly, costs about half as many
+  points again.
 
 Cause
-  A time point of the whole top costs about 27 ms: four Newton iterations of about
-  6.7 ms, 85 % of it in evaluating some 400 PSP transistors, on this machine with
-  three to eight other runs beside it. The points gather at the clock edges. In the
-  timing bench at typ (steps of at most 2 ns) the 12 ns after each clock edge took
-  about 95 points, against 6 in each other 12 ns of the period, where only the step
-  cap set them. The stops at latch edges (failure note 'Long transients stopped by
-  NaN in the transistor models') are still there after the strobe was moved behind
-  phi2: trap and gear each stopped about once every 20 to 30 periods at typ.
-
-  The first 24.75 periods from reset at typ, run side by side on the sources of
-  commit d8764e7:
-
-  ==========================================  ===========  ==========
-  integration, step cap                        time points  CPU s
-  ==========================================  ===========  ==========
-  gear, 5 ns                                   5,238        116.9
-  trap, 20 ns                                  3,639        98.8
-  trap, 20 ns, clock delay of four stages      2,898        80.8
-  ==========================================  ===========  ==========
-
-  trap at 5 ns stopped at 21.75 periods after 6,208 points and 132.8 s, and gear at
-  20 ns took more points than gear at 5 ns, a quarter of them rejected.
+  A time point of the whole top costs 20 to 30 ms, four to five Newton iterations
+  over some 380 PSP transistors; a profile of one run put 60 % of the CPU in the PSP
+  model's evaluation and its exponentials. With gear at steps of at most 40 ns a
+  period with run high takes about 166 accepted and 40 rejected points, a gap period
+  about 100. They gather at the clock edges: 19 in the 2 ns of each clock edge (the
+  clock's level shifter), 26 in the 3 ns of the strobe and the comparator's decision,
+  and 20 each where phi1 and phi2 close, against about 30 in the rest of the period.
+  Each gap was run in full (16 periods after each slot of 32), and the
+  phase 1 run went on through phase 2's first gap.
 
 Fix
-  The two phases run side by side, each from its own operating point, because the
-  integrator is reset at the start of each phase; the phase 1 run goes on through the
-  first gap of phase 2 and prints how far COL less REP is from its DC level at that
-  gap's end (gap_settling_mv). The offset run is one slot, whose integrator charge
-  resolves the offset far better than its ones alone. Segments end in the middle of
-  each gap, five to a phase, and a stopped segment is still cut at the last quarter
-  period before a falling edge and gone on with; a try after a stop runs only two
-  periods before trap takes over again. The clock delay line is four stages of 2.2 ns
-  instead of ten of 0.9 ns.
+  * Only the slots run, each from a quarter period before the falling edge a cycle and
+    a quarter ahead of run's rise to a quarter period after run falls, 34 periods in
+    place of 48. A later slot starts from its DEM state's operating point for the front
+    end and from the last slot's end for the integrator and the clocked circuit.
+  * `make chain_checks` runs what this takes as given, outside CI: phase 1's last slot
+    and phase 2's first, each on through the gap after it. Where the next slot's run
+    starts, COL less REP lies within 0.03 mV of that state's DC level at every locked
+    corner, and the voltage across Cint has moved by -0.13 to -1.04 mV at the OTA's
+    output over the 14 periods (slow_hot, at 85 C, the most), about 0.03 counts over a
+    phase's four inner gaps. The same target runs the offset slot (run J of the
+    README's results).
+  * The transients take each pixel bank as one pixel of eightfold devices on one
+    photodiode node. Over the first 22.75 periods at typ, run side by side, the folded
+    deck took 73.9 CPU seconds against 91.5 for the same 3,540 time points, and over
+    30.75 periods the integrator's levels agreed within 0.01 mV; the DC levels of both lie within 2 uV at every corner.
+  * The first try of each run takes vntol 10 uV and abstol 0.1 nA. Over phase 1 at
+    slow_cold it stopped 5 times against 10 and took 840 CPU seconds against 888, and at
+    fast_cold 18 times against 20 and 795 seconds against 844, with the same ones.
+  * Phase 2's last slot ends at the rising edge after run falls, where the controller
+    asserts done, and the DC levels of the eight pixels and of the folded banks are taken
+    side by side.
+  * The power bench averages each state over four periods at steps of at most 5 ns,
+    38.496 uW against 38.481 uW over sixteen periods at 1 ns, in 2.3 minutes instead of
+    17.5. The timing bench runs ten periods instead of sixteen; at slow_cold it read
+    the same margins and residual.
 
-  Steps of up to 20 ns with trap first cost a third less than 5 ns, but at fast_cold
-  neither cap gives settled figures yet:
+  Tried without gain, on the first 30.75 periods at typ: a clock without breakpoints
+  (a tanh of a sine), which stopped at the first or second clock edge; trap with a
+  breakpoint 3, 7, 11 and 15 ns after each clock edge, so that a backward Euler step
+  damps the ringing, which decided correctly but took 170 CPU seconds against gear's
+  124; and an element that holds the step short while the comparator regenerates,
+  with which gear at looser tolerances still moved the integrator's charge.
 
-  * With 20 ns (the clean-clone CI run of commit 3f8cfe5) the offset run at fast_cold
-    went without a stop, but from the 39th period on the comparator decided 0 on inputs
-    of 58, 133, 51, 46 and 198 mV, the loop settled about 130 mV above vcm and the slot
-    counted 14 ones of 32. The first 42 periods of the same deck with steps of at most
-    5 ns decided every cycle by its input. A latch's regeneration starts from a small
-    imbalance that a long step can pass over with little local error.
-  * With 5 ns (the clean-clone CI run of commit 1b11777) the phase 2 run at fast_cold
-    began its first slot with 18 ones in a row, as if the integrator had left its reset
-    near the upper rail, and counted 78 ones against 66.8 predicted (count_error +11.2,
-    a CI failure). That try of ngspice stopped at the end of the same slot; with 20 ns
-    the same slot began 1100100000 and phase 2 counted 67. The other corners counted
-    within 2.4 of the prediction with either cap.
-
-  The chain keeps the 20 ns cap, with which every row is met, and the fast_cold figures
-  stand in the open items (chain_fast_cold) until a run shows which of the two is the
-  circuit.
+  In the clean-clone CI run of commit 6815526 (run I of the README's results) the
+  conversion took 77,143 to 83,833 time points and 1,889 to 2,456 CPU seconds a corner,
+  with 2 to 38 stopped runs, and CI 29.3 minutes; the chain's transients ran from the 5th
+  to the 28th minute. The conversion still takes more than the plan's 15 CPU minutes
+  (the open item chain_cpu).
 
 The trim bench
   The trim row runs its bench for 30 samples at three temperatures and three corners,
@@ -73,4 +71,7 @@ The trim bench
   Its DC solutions are held to reltol 1e-6: with 1e-4, the sweep's path moved one
   code at 0 C in one sample at typ, and that sample's trimmed error at -20 C from
   0.10 to 0.31 C. Both figures are from signoff sim of the trim bench at typ with two
-  samples, on 2026-12-21.
+  samples, on 2026-12-21. A run now takes about 4.8 CPU seconds alone, of which the
+  first operating point at each temperature takes a third of the 3,441 Newton
+  iterations; the other 27 points take about 85 each, and neither reltol 1e-3 nor an
+  iteration limit of 200 took fewer.

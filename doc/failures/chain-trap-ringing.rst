@@ -38,9 +38,9 @@ Cause
   0.1 fC a cycle.
 
   The offset run follows the same pattern. At typ it read +1.08 mV with trap at 20 ns
-  (run G), +0.13 mV with trap at trtol 14, +0.80 mV with gear at 5 ns and +0.71 mV
-  with gear at 1 ns. At fast_cold gear at 1 ns alternated 0101 over the whole slot
-  and read +0.19 mV.
+  (the clean-clone CI run of commit 3f8cfe5), +0.13 mV with trap at trtol 14, +0.80 mV
+  with gear at 5 ns and +0.71 mV with gear at 1 ns. At fast_cold gear at 1 ns
+  alternated 0101 over the whole slot and read +0.19 mV.
 
 Fix
   Every transient of the chain integrates with gear at the default trtol of 7 and

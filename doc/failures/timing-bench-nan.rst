@@ -19,3 +19,8 @@ Fix
   where ngspice gives up, runs it again with trap and then with still tighter
   tolerances, and takes its figures from the first run that reaches the end. It
   prints how many tries it took.
+
+  Every try is now gear, with tighter node and current tolerances, a teraohm shunt or
+  a tighter reltol in turn, since the trapezoidal rule rings on the comparator's nodes
+  (failure note 'Trapezoidal ringing in the chain'). At fast_cold the bench stopped
+  twice and read the same margins as with the trapezoidal try, within 0.35 ns.
