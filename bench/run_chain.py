@@ -63,12 +63,17 @@ TAIL = 0.75
 # integration method, maximum step in ns and further options of each try of a run: gear at
 # steps of at most 40 ns decided every cycle as gear at 5 ns did, within 0.4 mV of the same
 # integrator levels, and the first try's looser node and current tolerances (10 uV, 0.1 nA)
-# stopped half as often at slow_cold for a twentieth less CPU; a try that ngspice gives up on, with the kit's OSDI
-# transistors at NaN after a latch's regeneration, is followed by one on another path
-# through the same edges
+# stopped half as often at slow_cold for a twentieth less CPU. A try that ngspice gives up
+# on, with the kit's OSDI transistors at NaN after a latch's regeneration, is followed by one
+# on another path through the same edges
 STEP_TRIES = (("gear", 40.0, "vntol=1e-5 abstol=1e-10"), ("gear", 10.0, ""),
               ("gear", 10.0, "vntol=1e-5 abstol=1e-10"), ("gear", 2.0, ""),
               ("gear", 1.0, "vntol=1e-5 abstol=1e-10"))
+# the checks read fractions of a femtocoulomb a cycle from the integrator's charge and
+# picoamperes of leakage over a gap, which the first try's current tolerance would hide: with
+# it the offset moved by up to 0.3 mV and the charge held over a gap at slow_hot from -1.04 to
+# -0.02 mV at the OTA's output, so they keep the default tolerances
+CHECK_TRIES = (("gear", 40.0, ""), ("gear", 10.0, ""), ("gear", 2.0, ""), ("gear", 1.0, ""))
 # periods that a try after a stop runs before the first option set takes over again
 RETRY_PERIODS = 2
 # cint over cin, both of 25 fF units
@@ -156,7 +161,7 @@ def merged_start(state, last):
 
 def cut_point(start, failure_ns, period=PERIOD):
     """The last boundary (a quarter period before a falling edge) that a run from start passed
-    before failing at failure_ns; None if it passed none after the controller has started."""
+    before failing at failure_ns; None if it passed none."""
     failed_at = start + failure_ns * 1e-9 / period
     boundary = math.floor(failed_at - 0.75 - 0.01) + 0.75
     if boundary <= start:
@@ -334,7 +339,8 @@ class Chain:
         reset as in the first gap of a phase, and the node voltages of each state there."""
         first, second = dem_states()
         # a teraohm from every node settles the few nodes that only junctions hold at DC
-        lines = self.preamble("chain dc levels", options="method=gear reltol=1e-3 rshunt=1e12", hierarchy=hierarchy)
+        lines = self.preamble("chain dc levels", options="method=gear reltol=1e-3 rshunt=1e12",
+                              hierarchy=hierarchy)
         lines += [f"vclock clk_s 0 {self.vddd}", "vrun run_d 0 0", f"vreset int_reset_d 0 {self.vddd}"]
         lines += [f"vunit{bit} unit_on{bit}_d 0 0" for bit in range(SLOTS)]
         lines += [".control", "set filetype=ascii"]
@@ -470,9 +476,9 @@ class Chain:
     def chain_run(self, name, slots, states, ends=None, top="spice/pixtherm.sp", tries=STEP_TRIES):
         """The runs of the counted slots given (0 to 9), one after another; states are the node
         voltages of every DEM state's operating point, and ends takes the run of a slot on to
-        another end, in periods (through the next gap, to the next slot's start). Returns the run with its log, edges, mean input of each slot,
-        the probes' grid of each piece, and the time points, CPU seconds and stopped runs of all
-        its ngspice runs."""
+        another end, in periods (through the next gap, to the next slot's start). Returns the run
+        with its log, edges, mean input of each slot, the probes' grid of each piece, and the time
+        points, CPU seconds and stopped runs of all its ngspice runs."""
         folder = self.folder / name
         folder.mkdir(exist_ok=True)
         ngspice_run.write_spiceinit(folder)
@@ -543,7 +549,8 @@ def conversion(folder):
     done = run_falls([2 * SLOTS - 1])[0] + 1.75
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         one = pool.submit(chain.chain_run, "phase1", list(range(SLOTS)), states)
-        two = pool.submit(chain.chain_run, "phase2", list(range(SLOTS, 2 * SLOTS)), states, {2 * SLOTS - 1: done})
+        two = pool.submit(chain.chain_run, "phase2", list(range(SLOTS, 2 * SLOTS)), states,
+                          {2 * SLOTS - 1: done})
         one, two = one.result(), two.result()
 
     ones = (count_ones(one.edges), count_ones(two.edges))
@@ -575,9 +582,11 @@ def checks(folder):
     chain, levels, states = prepare(folder)
     last, first = SLOTS - 1, SLOTS
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        between = pool.submit(chain.chain_run, "between", [last], states, {last: slot_bounds(first)[0]})
-        within = pool.submit(chain.chain_run, "within", [first], states, {first: slot_bounds(first + 1)[0]})
-        offset = pool.submit(chain.chain_run, "offset", [0], states, None, chain.offset_top())
+        between = pool.submit(chain.chain_run, "between", [last], states, {last: slot_bounds(first)[0]},
+                              tries=CHECK_TRIES)
+        within = pool.submit(chain.chain_run, "within", [first], states, {first: slot_bounds(first + 1)[0]},
+                             tries=CHECK_TRIES)
+        offset = pool.submit(chain.chain_run, "offset", [0], states, None, chain.offset_top(), CHECK_TRIES)
         between, within, offset = between.result(), within.result(), offset.result()
 
     # COL less REP where the next slot's run starts, against that state's DC level

@@ -91,5 +91,5 @@ Later runs
 
   The trapezoidal rule has since been dropped from the chain and the timing bench:
   it decided the comparator wrongly (failure note 'Trapezoidal ringing in the chain').
-  With gear at steps of at most 40 ns the stops remain, 2 to 38 a corner in a
+  With gear at steps of at most 40 ns the stops remain, 5 to 39 a corner in a
   conversion, and the cut-and-go-on handles them as before.

@@ -55,10 +55,10 @@ Fix
   124; and an element that holds the step short while the comparator regenerates,
   with which gear at looser tolerances still moved the integrator's charge.
 
-  In the clean-clone CI run of commit 6815526 (run I of the README's results) the
-  conversion took 77,143 to 83,833 time points and 1,889 to 2,456 CPU seconds a corner,
-  with 2 to 38 stopped runs, and CI 29.3 minutes; the chain's transients ran from the 5th
-  to the 28th minute. The conversion still takes more than the plan's 15 CPU minutes
+  In the clean-clone CI run of commit 5813736 (run K of the README's results) the
+  conversion took 77,212 to 83,323 time points and 1,455 to 1,933 CPU seconds a corner,
+  with 5 to 39 stopped runs, and CI 23.7 minutes; the chain's transients ran from the 4th
+  to the 23rd minute. The conversion still takes more than the plan's 15 CPU minutes
   (the open item chain_cpu).
 
 The trim bench
