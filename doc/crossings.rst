@@ -115,7 +115,7 @@ reaches the OTA's bias current. The comparator testbench uses no resistor or cap
 kit, so its passive crossings repeat slow_cold and fast_cold.
 
 The integrator is run at the crossings inside the timing testbench, a transient of the whole
-analog top over 16 clock periods with run high, whose residual at the end of phi2 is the
+analog top over ten clock periods with run high, whose residual at the end of phi2 is the
 integrator's settling. Its own modulator testbench had not finished at typ after 1,225 CPU
 seconds, so ``make crossings`` leaves it out.
 
@@ -123,14 +123,15 @@ Results
 -------
 
 The table below is the output of scripts/crossings.py for the run ``make crossings`` of
-2026-12-21, 15:11 UTC, on the sources of commit 391fde9 (run X), which ran beside a clean-clone
-CI run and finished in about 25 minutes of wall time, two simulations at a time. The timing
-testbench went on past stopped runs at fast_cold (twice), fast_hot_low and fast_cold_wcs (once
-each).
+2026-12-21, 19:23 UTC, on the sources of commit 5813736 (run Y), which ran beside the chain's
+checks and finished in about 14 minutes of wall time, two simulations at a time. The timing
+testbench went on past stopped runs at fast_cold and fast_hot_low (twice each) and
+fast_cold_wcs (once), each time with gear. Run X of commit 391fde9, with the timing testbench's
+earlier sixteen periods and its trapezoidal retries, met every row as well.
 
-=============================  =========================  =================  =================  ===================  =================  =================  =================  =================
+=============================  =========================  =================  =================  ===================  =================  =================  =================  ===================
 block                          figure                     slow_cold          fast_hot_low       slow_cold_bcs        fast_cold_wcs      typ                slow_hot           fast_cold
-=============================  =========================  =================  =================  ===================  =================  =================  =================  =================
+=============================  =========================  =================  =================  ===================  =================  =================  =================  ===================
 bias                           start-up delay (us)        17.1               7.42               12.9                 14.5               11.3               11.5               10.8
 bias                           unit current (nA)          38.5               65                 47.5                 39.9               50.2               52.5               49.2
 ota                            least phase margin (deg)   70.3               65.4               65.3                 68.8               69.2               73.5               64.8
@@ -141,15 +142,15 @@ pixel, pixel_bank, bias_array  curvature (C)              -0.0298 to 0.0609  -0.
 pixel, pixel_bank, bias_array  column level at 4I (V)     0.719              0.871              0.714                1.05               0.913              0.795              1.05
 comparator                     trip point (mV)            4.57               5.66               4.57                 7.54               6.13               4.88               7.54
 comparator                     decision at 1 mV (ns)      1.44               1.5                1.44                 0.936              1.29               1.89               0.936
-clock path                     strobe after phi2 (ns)     2.2                2.11               1.97                 1.46               1.93               2.94               1.3
-clock path                     bit before phi1e (ns)      5.73               5.78               4.82                 3.66               5.31               8.43               3.2
-integrator                     phi2 residual by sign (%)  0.0821 to 0.0887   -0.03 to 0.0541    -0.00441 to 0.00973  0.0745 to 0.0807   0.00937 to 0.0173  0.0779 to 0.104    -0.0344 to 0.0229
-=============================  =========================  =================  =================  ===================  =================  =================  =================  =================
+clock path                     strobe after phi2 (ns)     2.2                2.11               1.97                 1.46               1.93               2.94               1.31
+clock path                     bit before phi1e (ns)      5.73               6.34               4.92                 4.08               5.44               8.43               3.55
+integrator                     phi2 residual by sign (%)  0.0789 to 0.0887   0.00154 to 0.0119  -0.00441 to 0.00973  0.0403 to 0.0534   0.00937 to 0.0154  0.0766 to 0.104    -0.00212 to 0.00405
+=============================  =========================  =================  =================  ===================  =================  =================  =================  ===================
 
 In the same run signoff judged the rows that these testbenches print at all seven corners, on
 the schematic (the bias array extracted): bias_startup was met with 17.1 us at worst
 (slow_cold, from the dead state), ota_phase_margin with 64.75 degrees at worst (fast_cold),
-strobe_after_phi2 with 1.30 ns (fast_cold), bit_before_phi1e with 3.20 ns (fast_cold) and
+strobe_after_phi2 with 1.31 ns (fast_cold), bit_before_phi1e with 3.55 ns (fast_cold) and
 phi2_settling with 0.104 % (slow_hot). curvature, whose locked row holds at typ only, stayed
 within +-0.076 C at every corner. The curvature of slow_cold and slow_hot is the same because
 the front-end testbench sweeps the temperature itself.
@@ -159,7 +160,7 @@ cost the OTA little: its least margin stays at fast_cold, with 65.3 degrees at s
 where the zero moves up, and 68.8 degrees at fast_cold_wcs. The column is lowest at
 slow_cold_bcs (0.714 V at 4I), where the bcs rppd raises the unit current by 24 % over
 slow_cold. The comparator decides within 1.9 ns everywhere, and the clock path keeps at least
-1.3 ns before the strobe and 3.2 ns before phi1e.
+1.3 ns before the strobe and 3.5 ns before phi1e.
 
 Open
 ----

@@ -133,7 +133,7 @@ not built yet, the row says so and the part stands in the open items of the sign
      - timing bench at every corner, rows strobe_after_phi2 and bit_before_phi1e of the project's
        own configuration (at least 1 ns): strobe 1.31 to 2.94 ns after phi2, bit 3.55 to 8.43 ns
        before phi1e (run K of the README's results). `make chain_checks` reads the modulator
-       offset from the integrator's charge to well under 0.2 mV: OFFSETRANGE (run L), once
+       offset from the integrator's charge to well under 0.2 mV: -0.03 to +0.72 mV (run L), once
        the chain integrates with gear (failure note 'Trapezoidal ringing in the chain').
    * - R13
      - The crossings that the specification asks for (slow and cold, fast and hot at low supply,
@@ -142,7 +142,7 @@ not built yet, the row says so and the part stands in the open items of the sign
      - serious
      - `make crossings` runs each block's shortest bench at slow_cold, fast_hot_low (ff, 3.0 V,
        85 C, bcs), slow_cold_bcs and fast_cold_wcs, and doc/crossings.rst tables the figures.
-     - make crossings, outside CI (run X of doc/crossings.rst).
+     - make crossings, outside CI (run Y of doc/crossings.rst).
    * - R14
      - The ota bench fed the OTA from a behavioural PTAT current, about 10 % off the bias block's
        iota at slow_cold and fast_cold, and its reset copy had both phases open, while the phase

@@ -31,15 +31,19 @@ Fix
     starts, COL less REP lies within 0.03 mV of that state's DC level at every locked
     corner, and the voltage across Cint has moved by -0.13 to -1.04 mV at the OTA's
     output over the 14 periods (slow_hot, at 85 C, the most), about 0.03 counts over a
-    phase's four inner gaps. The same target runs the offset slot (run J of the
+    phase's four inner gaps. The same target runs the offset slot (run L of the
     README's results).
   * The transients take each pixel bank as one pixel of eightfold devices on one
     photodiode node. Over the first 22.75 periods at typ, run side by side, the folded
     deck took 73.9 CPU seconds against 91.5 for the same 3,540 time points, and over
-    30.75 periods the integrator's levels agreed within 0.01 mV; the DC levels of both lie within 2 uV at every corner.
-  * The first try of each run takes vntol 10 uV and abstol 0.1 nA. Over phase 1 at
-    slow_cold it stopped 5 times against 10 and took 840 CPU seconds against 888, and at
-    fast_cold 18 times against 20 and 795 seconds against 844, with the same ones.
+    30.75 periods the integrator's levels agreed within 0.01 mV. The DC levels of both
+    lie within 2 uV at every corner.
+  * The first try of each run of the conversion takes vntol 10 uV and abstol 0.1 nA. Over
+    phase 1 at slow_cold it stopped 5 times against 10 and took 840 CPU seconds against
+    888, and at fast_cold 18 times against 20 and 795 seconds against 844, with the same
+    ones. The checks keep the default tolerances: with the looser ones the offset moved by
+    up to 0.3 mV and the charge held over a gap at slow_hot from -1.04 to -0.02 mV at the
+    OTA's output, since picoamperes of leakage lie far below 0.1 nA.
   * Phase 2's last slot ends at the rising edge after run falls, where the controller
     asserts done, and the DC levels of the eight pixels and of the folded banks are taken
     side by side.

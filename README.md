@@ -62,8 +62,9 @@ input capacitor loads COL and REP (the plan's 9.8 Mohm), and the trim removes th
 
 The chain's conversion runs only the slots. Each later slot starts from its DEM state's
 operating point for the front end and from the last slot's end for the integrator and the
-clocked circuit. Run L is `make chain_checks` in the same clone of commit 5813736, on
-2026-12-21: it runs what that start takes as given, outside CI. Where the next slot's run starts, COL less
+clocked circuit. Run L is `make chain_checks` in a fresh clone of commit 58c1f0e, on
+2026-12-21, which differs from commit 5813736 only in keeping the default tolerances for these
+checks: it runs what that start takes as given, outside CI. Where the next slot's run starts, COL less
 REP lies within 0.03 mV of that state's DC level at every corner, both after phase 1's last
 slot (the step from I to 4I) and within phase 2, and the voltage across Cint moves by -0.13 to
 -1.04 mV at the OTA's output over a gap, about 0.03 counts over a phase. Its offset slot, with
@@ -117,7 +118,7 @@ locked corner.
 | folder | contents |
 |---|---|
 | spice/ | one block a file: pixel, pixel_bank, bias_array, bias, ota, integrator, comparator, phase_generator, reference_mux, level_up, level_down and the analog top pixtherm |
-| bench/ | ngspice decks and command benches of the specification's rows, the board around the top, the photodiode bench model and the controller's co-simulation wrapper |
+| bench/ | ngspice decks and command benches of the specification's rows, the board around the top, the photodiode bench model, the folded pixel bank of the chain's transients and the controller's co-simulation wrapper |
 | layout/ | the bias array's layout, a Magic Tcl script on the kit's device generators |
 | rtl/ | the controller in SystemVerilog |
 | scripts/ | error budget, trim, stand-in quantizer, the benches' measurements and the layout picture |
