@@ -181,8 +181,9 @@ not built yet, the row says so and the part stands in the open items of the sign
        stopped run is still cut at the last quarter period before a falling edge and gone on
        with. The trim bench takes only the operating points it needs, and the power and timing
        benches run shorter (failure note 'Run time of the chain').
-     - CI's wall time in the README: 23.7 minutes in run K. The row chain_cpu stays in the open
-       items until the conversion takes at most 15 CPU minutes at every corner.
+     - CI's wall time in the README: 23.7 minutes in run K and 30.3 in run M, whose time points
+       each cost about 28 % more CPU; both stand in the open items (ci_time), as does the row
+       chain_cpu until the conversion takes at most 15 CPU minutes at every corner.
    * - R17
      - The datasheet and the crossings were parts of the specification not built and not listed
        in the open items.

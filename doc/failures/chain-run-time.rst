@@ -62,8 +62,11 @@ Fix
   In the clean-clone CI run of commit 5813736 (run K of the README's results) the
   conversion took 77,212 to 83,323 time points and 1,455 to 1,933 CPU seconds a corner,
   with 5 to 39 stopped runs, and CI 23.7 minutes; the chain's transients ran from the 4th
-  to the 23rd minute. The conversion still takes more than the plan's 15 CPU minutes
-  (the open item chain_cpu).
+  to the 23rd minute. The clean-clone CI run of commit 938ff5f (run M), the same work with
+  the same time points, took 30.3 minutes: each time point cost about 28 % more CPU, as in
+  run I (29.3 minutes). CI meets its 30 minutes only at run K's speed (the open item
+  ci_time), and the conversion still takes more than the plan's 15 CPU minutes (the open
+  item chain_cpu).
 
 The trim bench
   The trim row runs its bench for 30 samples at three temperatures and three corners,

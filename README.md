@@ -74,13 +74,17 @@ integrate with gear: the trapezoidal rule, which the earlier runs took, left rin
 comparator's nodes, and with it the comparator decided wrongly on inputs of 80 mV and more
 (failure note 'Trapezoidal ringing in the chain').
 
-Run K took 23.7 minutes of wall time on 8 cores, within the 30 minutes that CI aims at. The
-trim bench's 270 runs and the ratio bench's samples come first, in about 3.5 minutes, and the
-chain's eight transients of the four corners take the next 19. The conversion took 1,455 CPU
-seconds at typ, 1,874 at slow_hot, 1,933 at slow_cold and 1,772 at fast_cold, against the
-plan's 15 CPU minutes (the open item chain_cpu). Run I, the same command on commit 6815526,
-where the first try of each chain run kept the default tolerances and phase 2 ran three
-periods longer, passed with the same counts and codes in 29.3 minutes.
+Run K took 23.7 minutes of wall time on 8 cores. The trim bench's 270 runs and the ratio
+bench's samples come first, in about 3.5 minutes, and the chain's eight transients of the four
+corners take the next 19. The conversion took 1,455 CPU seconds at typ, 1,874 at slow_hot,
+1,933 at slow_cold and 1,772 at fast_cold, against the plan's 15 CPU minutes (the open item
+chain_cpu). Run M, the same command in a fresh clone of commit 938ff5f, which differs from
+5813736 only in the chain checks' tolerances and the documents, passed with the same time
+points, counts and codes but took 30.3 minutes: every time point cost about 28 % more CPU
+(1,877 to 2,467 seconds a corner), and the chain ran from the 5th to the 29th minute. Run I, on
+commit 6815526, where the first try of each chain run kept the default tolerances and phase 2
+ran three periods longer, passed in 29.3 minutes at the slower speed. So CI meets its 30
+minutes only on a machine as fast as run K's (the open item ci_time).
 
 The runs of the blocks at the crossings of process, supply, temperature and passives are in
 doc/crossings.rst, with their run.
