@@ -32,10 +32,12 @@ sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the project's test command: measurement tests, then the whole sign-off of the IP and, beside
-# it on two cores, of the drawn bias array, then the open items
+# it on two cores, of the drawn bias array, then the open items. The array's sign-off runs at
+# the lowest priority, so that it takes the cores the IP's chain leaves idle at its end instead
+# of delaying the chain's start behind the trim samples
 test: pytest layout
 	status=0; \
-	signoff run signoff/bias_array.toml -j 2 > build/bias_array_signoff.log 2>&1 & array=$$!; \
+	nice -n 19 signoff run signoff/bias_array.toml -j 2 > build/bias_array_signoff.log 2>&1 & array=$$!; \
 	signoff run $(CONFIG) || status=$$?; \
 	wait $$array || status=$$?; cat build/bias_array_signoff.log; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status

@@ -8,8 +8,8 @@ here, and the bench prints how far the folded banks' DC levels lie from the eigh
 two phases of a conversion then run side by side. Figures go to standard output as
 name = value.
 
-Each slot runs from a quarter period before the falling edge that comes a cycle and a quarter
-ahead of run's rise, to a quarter period after run falls. The first slot of a phase starts from
+Each slot runs from a quarter period before the falling edge at which run rises to a quarter
+period after run falls. The first slot of a phase starts from
 that DEM state's operating point. A later slot starts from the operating point of its own state
 for the front end (pixels, bias, array and the steering's level shifters) and from the node
 voltages where the last slot ended for everything else: in a gap the integrator's summing node
@@ -55,9 +55,10 @@ VREF = 0.3
 PERIOD = 488.28125e-9
 START_CYCLE = 2
 PHASE_CYCLES = SLOTS * (SLOT_CYCLES + GAP_CYCLES)
-# a slot's run starts this many periods before run rises: a quarter period before a falling
-# edge, so that the comparator decides once on the held integrator before the slot's first phi2
-LEAD = 1.25
+# a slot's run starts this many periods before run rises, a quarter period before the falling
+# edge at which it rises; the comparator decides once on the held integrator in the low half
+# of the clock that follows, before the slot's first phi2, as it does in the gap
+LEAD = 0.25
 # and ends this many periods after run falls, with the clock high and the integrator holding
 TAIL = 0.75
 # integration method, maximum step in ns and further options of each try of a run: gear at

@@ -33,10 +33,10 @@ def test_slots_of_both_phases_follow_one_another():
     assert chain.run_windows([5]) == [(258, 290)]
 
 
-def test_a_slot_runs_from_a_cycle_and_a_quarter_before_its_rise():
+def test_a_slot_runs_from_a_quarter_period_before_its_rise():
     # slot 1 of phase 1 rises at 18 and falls at 50; its run starts and ends with the clock high
-    assert chain.slot_bounds(0) == (16.75, 50.75)
-    assert chain.slot_bounds(5) == (256.75, 290.75)
+    assert chain.slot_bounds(0) == (17.75, 50.75)
+    assert chain.slot_bounds(5) == (257.75, 290.75)
     assert all(bound % 1 == 0.75 for slot in range(10) for bound in chain.slot_bounds(slot))
 
 
@@ -57,8 +57,8 @@ def test_a_gap_not_run_is_filled_with_run_low():
     assert chain.count_ones(filled) == 2
     assert chain.replay_text(filled, 6) == "6 2 0 0 2\n0\n1\n1\n0\n0\n0\n"
     # from nothing, the whole first gap of a phase with the integrator in reset
-    first = chain.fill_gap({}, 16, chain.held_outputs(0))
-    assert sorted(first) == list(range(1, 17)) and chain.count_ones(first) == 0
+    first = chain.fill_gap({}, 17, chain.held_outputs(0))
+    assert sorted(first) == list(range(1, 18)) and chain.count_ones(first) == 0
 
 
 def test_a_later_slot_starts_from_its_front_end_and_the_held_integrator():
