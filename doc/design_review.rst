@@ -37,10 +37,10 @@ not built yet, the row says so and the part stands in the open items of the sign
        slot with the input plate on REP in both phases.
      - chain bench, count_error_typ and count_error at every corner. The first whole run at
        typ counted 6 short in phase 1, a modulator offset of about -10 mV (failure note
-       'Modulator offset of about -10 mV in the chain'). In run K of the README's results the
+       'Modulator offset of about -10 mV in the chain'). In run N of the README's results the
        counts lie within -0.18 to +1.95 of the prediction, the larger in phase 2, where the
-       switched input capacitor's load is the larger; the offset reads -0.03 to +0.72 mV at the
-       locked corners (run L).
+       switched input capacitor's load is the larger; the offset reads -0.04 to +0.71 mV at the
+       locked corners (run O).
    * - R3
      - A trim at 0 and 65 C multiplies an independent error by 1.68 at -20 and 85 C and turns
        +-0.3 C of curvature into 0.37 C, so the plan's linear sum reached 1.79 C.
@@ -82,9 +82,9 @@ not built yet, the row says so and the part stands in the open items of the sign
      - moderate
      - The chain bench starts from the operating point. The power bench runs short transients in
        the I, 4I and gap states and weights them by 3200 and 64 cycles.
-     - chain bench (prints its time points and CPU seconds), power bench. In run K of the
-       README's results the conversion took 77,212 to 83,323 time points a corner, under the
-       plan's 120,000, and 1,455 to 1,933 CPU seconds, over its 15 CPU minutes (failure note
+     - chain bench (prints its time points and CPU seconds), power bench. In run N of the
+       README's results the conversion took 75,807 to 80,441 time points a corner, under the
+       plan's 120,000, and 1,761 to 2,226 CPU seconds, over its 15 CPU minutes (failure note
        'Run time of the chain'); that target stands in the open items.
    * - R9
      - The ratio bench averaged unit currents over the DEM states. Each unit is on in one state of
@@ -132,8 +132,8 @@ not built yet, the row says so and the part stands in the open items of the sign
        the balance lies at 0.51 to 0.61 um over the corners).
      - timing bench at every corner, rows strobe_after_phi2 and bit_before_phi1e of the project's
        own configuration (at least 1 ns): strobe 1.31 to 2.94 ns after phi2, bit 3.55 to 8.43 ns
-       before phi1e (run K of the README's results). `make chain_checks` reads the modulator
-       offset from the integrator's charge to well under 0.2 mV: -0.03 to +0.72 mV (run L), once
+       before phi1e (run N of the README's results). `make chain_checks` reads the modulator
+       offset from the integrator's charge to well under 0.2 mV: -0.04 to +0.71 mV (run O), once
        the chain integrates with gear (failure note 'Trapezoidal ringing in the chain').
    * - R13
      - The crossings that the specification asks for (slow and cold, fast and hot at low supply,
@@ -152,7 +152,7 @@ not built yet, the row says so and the part stands in the open items of the sign
        whose divider gives vcm. The reset copy closes int_reset with phi1 and phi1e. The margins
        moved by at most 2 degrees, almost all from the bias current, and the least was 70.4
        degrees (fast_cold, reset). With the OTA of R18 it is 64.7 degrees (fast_cold, reset).
-     - ota bench at every corner (run K of the README's results).
+     - ota bench at every corner (run N of the README's results).
    * - R15
      - The start-up row timed supply ramps only, and a ramp's coupling starts the core even with
        the start-up's kick removed, so the row could not fail. From the dead state at full supply
@@ -160,10 +160,10 @@ not built yet, the row says so and the part stands in the open items of the sign
      - moderate
      - The startup bench adds a start from the dead state at full supply, held through the
        operating point and released at t = 0, and the row takes the worst of the two ramps and
-       this start. The design leaves the dead state in 10.8 to 17.1 us (run K). With the kick removed the
+       this start. The design leaves the dead state in 10.8 to 17.1 us (run N). With the kick removed the
        core stays dead through the 500 us window at every corner (at slow_hot np sags by 0.1 V
        through leakage in that time), so no path but the kick starts it within the limit.
-     - startup bench at every corner (run K of the README's results), scripts/startup.py and its
+     - startup bench at every corner (run N of the README's results), scripts/startup.py and its
        tests, and the planted fault that ties the start-up pull-up's gate to vdda. That fault
        passes both ramps and misses the row from the dead state at every corner.
    * - R16
@@ -181,9 +181,8 @@ not built yet, the row says so and the part stands in the open items of the sign
        stopped run is still cut at the last quarter period before a falling edge and gone on
        with. The trim bench takes only the operating points it needs, and the power and timing
        benches run shorter (failure note 'Run time of the chain').
-     - CI's wall time in the README: 23.7 minutes in run K and 30.3 in run M, whose time points
-       each cost about 28 % more CPU; both stand in the open items (ci_time), as does the row
-       chain_cpu until the conversion takes at most 15 CPU minutes at every corner.
+     - CI's wall time in the README: 26.3 minutes in run N. The row chain_cpu stays in the open
+       items until the conversion takes at most 15 CPU minutes at every corner.
    * - R17
      - The datasheet and the crossings were parts of the specification not built and not listed
        in the open items.
@@ -199,4 +198,4 @@ not built yet, the row says so and the part stands in the open items of the sign
        the loop crosses over at 4.6 to 6.4 MHz in phi2 and keeps 64.7 deg or more in reset
        (failure note 'Virtual ground not settled at the end of phi2').
      - timing bench at every corner, row phi2_settling of the project's own configuration (within
-       +-0.5 %): -0.002 to 0.104 % (run K of the README's results).
+       +-0.5 %): -0.002 to 0.104 % (run N of the README's results).

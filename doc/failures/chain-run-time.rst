@@ -22,16 +22,17 @@ Cause
   phase 1 run went on through phase 2's first gap.
 
 Fix
-  * Only the slots run, each from a quarter period before the falling edge a cycle and
-    a quarter ahead of run's rise to a quarter period after run falls, 34 periods in
-    place of 48. A later slot starts from its DEM state's operating point for the front
-    end and from the last slot's end for the integrator and the clocked circuit.
+  * Only the slots run, each from a quarter period before the falling edge at which run
+    rises to a quarter period after run falls, 33 periods in place of 48; the comparator
+    still decides once on the held integrator before the slot's first phi2. A later slot
+    starts from its DEM state's operating point for the front end and from the last
+    slot's end for the integrator and the clocked circuit.
   * `make chain_checks` runs what this takes as given, outside CI: phase 1's last slot
     and phase 2's first, each on through the gap after it. Where the next slot's run
     starts, COL less REP lies within 0.03 mV of that state's DC level at every locked
-    corner, and the voltage across Cint has moved by -0.13 to -1.04 mV at the OTA's
+    corner, and the voltage across Cint has moved by -0.29 to -1.03 mV at the OTA's
     output over the 14 periods (slow_hot, at 85 C, the most), about 0.03 counts over a
-    phase's four inner gaps. The same target runs the offset slot (run L of the
+    phase's four inner gaps. The same target runs the offset slot (run O of the
     README's results).
   * The transients take each pixel bank as one pixel of eightfold devices on one
     photodiode node. Over the first 22.75 periods at typ, run side by side, the folded
@@ -59,14 +60,16 @@ Fix
   124; and an element that holds the step short while the comparator regenerates,
   with which gear at looser tolerances still moved the integrator's charge.
 
-  In the clean-clone CI run of commit 5813736 (run K of the README's results) the
-  conversion took 77,212 to 83,323 time points and 1,455 to 1,933 CPU seconds a corner,
-  with 5 to 39 stopped runs, and CI 23.7 minutes; the chain's transients ran from the 4th
-  to the 23rd minute. The clean-clone CI run of commit 938ff5f (run M), the same work with
-  the same time points, took 30.3 minutes: each time point cost about 28 % more CPU, as in
-  run I (29.3 minutes). CI meets its 30 minutes only at run K's speed (the open item
-  ci_time), and the conversion still takes more than the plan's 15 CPU minutes (the open
-  item chain_cpu).
+  The drawn array's sign-off runs beside the IP's at the lowest priority, so that the
+  chain no longer waits behind its share of the cores.
+
+  In the clean-clone CI run of commit d2b1e29 (run N of the README's results) the
+  conversion took 75,807 to 80,441 time points and 1,761 to 2,226 CPU seconds a corner,
+  with 6 to 32 stopped runs, and CI 26.3 minutes; the chain's transients ran from the 4th
+  to the 25th minute. The machine's speed moves these figures: with each slot a period
+  longer, run K (commit 5813736) took 23.7 minutes and run M (commit 938ff5f) 30.3, with
+  the same time points and 28 % more CPU for each in run M. The conversion still takes
+  more than the plan's 15 CPU minutes (the open item chain_cpu).
 
 The trim bench
   The trim row runs its bench for 30 samples at three temperatures and three corners,

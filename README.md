@@ -30,10 +30,10 @@ sg13g2_stdcell at 1.2 V (1.08 to 1.32 V), at 2.048 MHz with a 300 mV reference f
 
 ## Results
 
-Every figure below comes from run K, `bash .ci/run` (the measurement tests, the bias array's
+Every figure below comes from run N, `bash .ci/run` (the measurement tests, the bias array's
 layout, then `signoff run` on signoff/pixtherm.toml and, beside it, on signoff/bias_array.toml)
-in a fresh clone of commit 5813736 with an empty HOME, on 2026-12-21, unless the row names
-run L. Its verdicts were SIGNOFF OPEN for the IP, with every locked row that a bench measures
+in a fresh clone of commit d2b1e29 with an empty HOME, on 2026-12-21, unless the row names
+run O. Its verdicts were SIGNOFF OPEN for the IP, with every locked row that a bench measures
 met and the rest in signoff/pending, and SIGNOFF PASS for the drawn bias array. The bias array
 is simulated as extracted from its layout in every bench that holds it; every other block is a
 schematic with the kit's junction areas and estimated wire loads. The real-number model does
@@ -41,20 +41,20 @@ not exist yet. Only `SIGNOFF PASS` from `signoff run` signs the IP off.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| curvature | within +-0.8 C (stretch +-0.3 C) | -0.033 to +0.065 C | extracted array, schematic front end, typ | K |
-| trim_error | within +-1.5 C at 3 sigma (stretch +-1.0 C) | -0.38 to +0.48 C, worst fast_cold at 85 C; 30 samples at -20, 30 and 85 C | extracted array, typ, slow_hot, fast_cold | K |
-| ratio_error | within +-0.2 % at 3 sigma | -0.010 to +0.021 % in the front end; -0.010 to +0.021 % for the drawn array alone | extracted array, typ, 30 samples | K |
-| ota_phase_margin | at least 60 deg | 64.8 deg worst (fast_cold, reset); 69.2 typ, 73.6 slow_hot, 70.3 slow_cold; DC gain 84.3 dB or more | schematic, every corner | K |
-| bias_startup | at most 100 us | 17.1 us worst (slow_cold, from the dead state); dead state 11.3 typ, 11.5 slow_hot, 10.8 fast_cold; 1 us ramp 7.1 us worst | schematic, every corner | K |
-| count_error_typ | within +-4 counts | +0.04 (phase 1: 80 ones, 79.96 predicted) and +1.44 (phase 2: 62 ones, 60.56 predicted), code 18 | extracted array, typ | K |
-| count_error | within +-4 counts | +1.95 worst (slow_hot, phase 2); slow_hot +0.76 and +1.95 (code 22), slow_cold +0.52 and +1.83 (code 15), fast_cold -0.18 and +0.15 (code 16) | extracted array, every corner | K |
+| curvature | within +-0.8 C (stretch +-0.3 C) | -0.033 to +0.065 C | extracted array, schematic front end, typ | N |
+| trim_error | within +-1.5 C at 3 sigma (stretch +-1.0 C) | -0.38 to +0.48 C, worst fast_cold at 85 C; 30 samples at -20, 30 and 85 C | extracted array, typ, slow_hot, fast_cold | N |
+| ratio_error | within +-0.2 % at 3 sigma | -0.010 to +0.021 % in the front end; -0.010 to +0.021 % for the drawn array alone | extracted array, typ, 30 samples | N |
+| ota_phase_margin | at least 60 deg | 64.8 deg worst (fast_cold, reset); 69.2 typ, 73.6 slow_hot, 70.3 slow_cold; DC gain 84.3 dB or more | schematic, every corner | N |
+| bias_startup | at most 100 us | 17.1 us worst (slow_cold, from the dead state); dead state 11.3 typ, 11.5 slow_hot, 10.8 fast_cold; 1 us ramp 7.1 us worst | schematic, every corner | N |
+| count_error_typ | within +-4 counts | +0.04 (phase 1: 80 ones, 79.96 predicted) and +1.44 (phase 2: 62 ones, 60.56 predicted), code 18 | extracted array, typ | N |
+| count_error | within +-4 counts | +1.95 worst (slow_hot, phase 2); slow_hot +0.76 and +1.95 (code 22), slow_cold +0.52 and +1.83 (code 15), fast_cold -0.18 and +0.15 (code 16) | extracted array, every corner | N |
 | model_agreement, resolution | +-3 counts, 0.15 C rms | the real-number model is not built yet | model | |
-| power | at most 160 uW | analog 38.5 uW; the controller's share waits for the routed netlist | extracted array, typ | K |
+| power | at most 160 uW | analog 38.5 uW; the controller's share waits for the routed netlist | extracted array, typ | N |
 | logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | the controller's bench, reset test and flow are not built yet | | |
-| strobe_after_phi2 (project) | at least 1 ns | 1.31 ns worst (fast_cold); 1.93 typ, 2.94 slow_hot, 2.20 slow_cold | schematic, every corner | K |
-| bit_before_phi1e (project) | at least 1 ns | 3.55 ns worst (fast_cold); 5.44 typ, 8.43 slow_hot, 5.73 slow_cold | schematic, every corner | K |
-| phi2_settling (project) | within +-0.5 % | 0.104 % worst (slow_hot, falling step); 0.015 typ, 0.089 slow_cold, 0.004 fast_cold | schematic, every corner | K |
-| modulator offset (plan, 1 mV) | within +-1 mV | +0.72 mV typ, +0.62 slow_hot, +0.58 slow_cold, -0.03 fast_cold | extracted array, every corner | L |
+| strobe_after_phi2 (project) | at least 1 ns | 1.31 ns worst (fast_cold); 1.93 typ, 2.94 slow_hot, 2.20 slow_cold | schematic, every corner | N |
+| bit_before_phi1e (project) | at least 1 ns | 3.55 ns worst (fast_cold); 5.44 typ, 8.43 slow_hot, 5.73 slow_cold | schematic, every corner | N |
+| phi2_settling (project) | within +-0.5 % | 0.104 % worst (slow_hot, falling step); 0.015 typ, 0.089 slow_cold, 0.004 fast_cold | schematic, every corner | N |
+| modulator offset (plan, 1 mV) | within +-1 mV | +0.71 mV typ, +0.63 slow_hot, +0.65 slow_cold, -0.04 fast_cold | extracted array, every corner | O |
 
 At typ, slow_hot and slow_cold phase 2 counts 1.4 to 2.0 more than the DC prediction, and
 every phase lies within 0.7 of the prediction from the levels seen during the run: the switched
@@ -62,29 +62,26 @@ input capacitor loads COL and REP (the plan's 9.8 Mohm), and the trim removes th
 
 The chain's conversion runs only the slots. Each later slot starts from its DEM state's
 operating point for the front end and from the last slot's end for the integrator and the
-clocked circuit. Run L is `make chain_checks` in a fresh clone of commit 58c1f0e, on
-2026-12-21, which differs from commit 5813736 only in keeping the default tolerances for these
-checks: it runs what that start takes as given, outside CI. Where the next slot's run starts, COL less
+clocked circuit. Run O is `make chain_checks` in the same clone of commit d2b1e29, on 2026-12-21:
+it runs what that start takes as given, outside CI. Where the next slot's run starts, COL less
 REP lies within 0.03 mV of that state's DC level at every corner, both after phase 1's last
-slot (the step from I to 4I) and within phase 2, and the voltage across Cint moves by -0.13 to
--1.04 mV at the OTA's output over a gap, about 0.03 counts over a phase. Its offset slot, with
+slot (the step from I to 4I) and within phase 2, and the voltage across Cint moves by -0.29 to
+-1.03 mV at the OTA's output over a gap, about 0.03 counts over a phase. Its offset slot, with
 the integrator's input plate on REP in both phases, reads the figure in the table from its ones
-and the charge left on Cint; the integrator reset's share is 0.02 to 0.14 mV. All transients
+and the charge left on Cint; the integrator reset's share is 0.05 to 0.16 mV. All transients
 integrate with gear: the trapezoidal rule, which the earlier runs took, left ringing on the
 comparator's nodes, and with it the comparator decided wrongly on inputs of 80 mV and more
 (failure note 'Trapezoidal ringing in the chain').
 
-Run K took 23.7 minutes of wall time on 8 cores. The trim bench's 270 runs and the ratio
-bench's samples come first, in about 3.5 minutes, and the chain's eight transients of the four
-corners take the next 19. The conversion took 1,455 CPU seconds at typ, 1,874 at slow_hot,
-1,933 at slow_cold and 1,772 at fast_cold, against the plan's 15 CPU minutes (the open item
-chain_cpu). Run M, the same command in a fresh clone of commit 938ff5f, which differs from
-5813736 only in the chain checks' tolerances and the documents, passed with the same time
-points, counts and codes but took 30.3 minutes: every time point cost about 28 % more CPU
-(1,877 to 2,467 seconds a corner), and the chain ran from the 5th to the 29th minute. Run I, on
-commit 6815526, where the first try of each chain run kept the default tolerances and phase 2
-ran three periods longer, passed in 29.3 minutes at the slower speed. So CI meets its 30
-minutes only on a machine as fast as run K's (the open item ci_time).
+Run N took 26.3 minutes of wall time on 8 cores, within the 30 minutes that CI aims at. The
+trim bench's 270 runs and the ratio bench's samples come first, in about 4 minutes, and the
+chain's eight transients of the four corners take the next 21; the drawn array's sign-off runs
+beside the IP's at the lowest priority. The conversion took 1,761 CPU seconds at typ, 2,103 at
+slow_hot, 2,226 at slow_cold and 1,931 at fast_cold, against the plan's 15 CPU minutes (the open
+item chain_cpu). The machine's speed moves these figures: the same conversion with each slot's
+run a period longer took 23.7 minutes in run K (commit 5813736) and 30.3 in run M (commit
+938ff5f), with the same time points but 28 % more CPU for each in run M. Run N's time points
+cost about 15 % more than run K's.
 
 The runs of the blocks at the crossings of process, supply, temperature and passives are in
 doc/crossings.rst, with their run.
