@@ -335,9 +335,10 @@ class Chain:
         log, _ = ngspice_run.run(self.folder, name, "\n".join(lines + [".end"]) + "\n")
         return log
 
-    def dc_levels(self, hierarchy, name):
+    def dc_levels(self, hierarchy, name, with_states=True):
         """COL and REP levels in each DEM state, with the clock high, run low and the integrator
-        reset as in the first gap of a phase, and the node voltages of each state there."""
+        reset as in the first gap of a phase, and, with_states, the node voltages of each state
+        there (else None)."""
         first, second = dem_states()
         # a teraohm from every node settles the few nodes that only junctions hold at DC
         lines = self.preamble("chain dc levels", options="method=gear reltol=1e-3 rshunt=1e12",
@@ -351,12 +352,15 @@ class Chain:
                     level = self.vddd if state >> bit & 1 else 0.0
                     lines.append(f"alter vunit{bit} dc = {level}")
                 lines.append("op")
-                lines.append(f"write {name}{phase}{slot}.raw")
+                if with_states:
+                    lines.append(f"write {name}{phase}{slot}.raw")
                 lines.append("let colv = v(col)")
                 lines.append("let repv = v(xdut.rep)")
                 lines.append(f'echo "level {phase} {slot} col $&colv rep $&repv"')
         lines += [".endc"]
         log = self.run(name, lines)
+        if not with_states:
+            return parse_levels(log), None
         starts = [ic_values(*spicedata.read_ascii_raw(self.folder / f"{name}{phase}{slot}.raw"))
                   for phase in (1, 2) for slot in range(SLOTS)]
         return parse_levels(log), starts
@@ -535,7 +539,7 @@ def prepare(folder):
     ngspice_run.write_spiceinit(folder)
     chain.compile_controller()
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        eight = pool.submit(chain.dc_levels, HIERARCHY, "levels")
+        eight = pool.submit(chain.dc_levels, HIERARCHY, "levels", False)
         one = pool.submit(chain.dc_levels, FOLDED, "states")
         (levels, _), (folded, states) = eight.result(), one.result()
     apart = max(abs(levels[key][0] - levels[key][1] - folded[key][0] + folded[key][1]) for key in levels)
@@ -558,12 +562,13 @@ def conversion(folder):
     if parse_phase_one(one.log) != ones[0] or parse_controller(two.log)[1] != ones[1]:
         raise BenchError("the controller's counts differ from the bits it saw with run high")
     means = one.means + two.means
+    inputs = {phase: [levels[(phase, slot)][0] - levels[(phase, slot)][1] for slot in range(SLOTS)]
+              for phase in (1, 2)}
     for phase in (1, 2):
-        inputs = [levels[(phase, slot)][0] - levels[(phase, slot)][1] for slot in range(SLOTS)]
         window = means[(phase - 1) * SLOTS:phase * SLOTS]
-        print(f"dc_input_mv_{phase} = {1e3 * sum(inputs) / SLOTS:.4f}")
+        print(f"dc_input_mv_{phase} = {1e3 * sum(inputs[phase]) / SLOTS:.4f}")
         print(f"run_input_mv_{phase} = {1e3 * sum(window) / SLOTS:.4f}")
-        print(f"predicted_{phase} = {predicted_count(inputs):.3f}")
+        print(f"predicted_{phase} = {predicted_count(inputs[phase]):.3f}")
         print(f"predicted_from_run_{phase} = {predicted_count(window):.3f}")
         print(f"ones_{phase} = {ones[phase - 1]}")
     print(f"code = {ones[0] - ones[1]}")
@@ -572,8 +577,7 @@ def conversion(folder):
     # runs that ngspice gave up on; their points and CPU are in the figures above
     print(f"tran_stops = {one.stops + two.stops}")
     for phase in (1, 2):
-        inputs = [levels[(phase, slot)][0] - levels[(phase, slot)][1] for slot in range(SLOTS)]
-        print(f"count_error = {ones[phase - 1] - predicted_count(inputs):.3f}")
+        print(f"count_error = {ones[phase - 1] - predicted_count(inputs[phase]):.3f}")
 
 
 def checks(folder):
