@@ -14,7 +14,7 @@ CROSSINGS_CORNERS := slow_cold fast_hot_low slow_cold_bcs fast_cold_wcs typ slow
 # because it ran over 20 CPU minutes at typ alone
 CROSSINGS_BENCHES := startup ota frontend comparator timing
 
-.PHONY: all chain chain_checks sim test pytest signoff pending budget venv lock clean layout layout_png crossings
+.PHONY: all chain chain_checks model trim_noise sim test pytest signoff pending budget venv lock clean layout layout_png crossings
 
 all: test
 
@@ -26,6 +26,15 @@ chain: layout
 # every locked corner, the figures that the chain's conversion takes as given
 chain_checks: layout
 	signoff sim $(CONFIG) chain_checks --corner typ,slow_hot,slow_cold,fast_cold --out build/chain_checks
+
+# one full 16 ms conversion of the real-number model at typical, on that corner's block simulations
+model: layout
+	signoff sim $(CONFIG) model_conversion --corner typ --out build/model_conversion
+
+# outside CI: trims from single and from 16-averaged model conversions over 200 seeds at the
+# trim bench's corners (design review R5)
+trim_noise: layout
+	signoff sim $(CONFIG) trim_noise --corner typ,slow_hot,fast_cold --out build/trim_noise
 
 # any bench at one corner while designing: make sim BENCH=ota CORNER=slow_cold
 sim: layout

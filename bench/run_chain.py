@@ -30,6 +30,11 @@ inputs of 80 mV and more (failure note 'Trapezoidal ringing in the chain'). Wher
 up inside a slot, the part before the last quarter period ahead of a falling edge that it passed
 is kept and the run goes on from there; where it gives up before any such point, the slot runs
 again with the next of a few option sets, two periods only.
+
+Beside the transients the bench takes the real-number model's parameters from block
+simulations of this corner (scripts/model_params.py) and runs the model with the same slots and
+gaps, without noise, since the transistors are silent in a transient. model_error is the
+model's ones-count less the transistors' in each phase.
 """
 
 import collections
@@ -43,8 +48,11 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "model"))
 
+import model_params  # noqa: E402
 import ngspice_run  # noqa: E402
+import run_model  # noqa: E402
 import spicedata  # noqa: E402
 from wrdata import DataError  # noqa: E402
 
@@ -552,11 +560,12 @@ def conversion(folder):
     edge after run falls, where the controller asserts done."""
     chain, levels, states = prepare(folder)
     done = run_falls([2 * SLOTS - 1])[0] + 1.75
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         one = pool.submit(chain.chain_run, "phase1", list(range(SLOTS)), states)
         two = pool.submit(chain.chain_run, "phase2", list(range(SLOTS, 2 * SLOTS)), states,
                           {2 * SLOTS - 1: done})
-        one, two = one.result(), two.result()
+        modeled = pool.submit(model_counts, chain.folder)
+        one, two, modeled = one.result(), two.result(), modeled.result()
 
     ones = (count_ones(one.edges), count_ones(two.edges))
     if parse_phase_one(one.log) != ones[0] or parse_controller(two.log)[1] != ones[1]:
@@ -578,6 +587,21 @@ def conversion(folder):
     print(f"tran_stops = {one.stops + two.stops}")
     for phase in (1, 2):
         print(f"count_error = {ones[phase - 1] - predicted_count(inputs[phase]):.3f}")
+    for phase in (1, 2):
+        print(f"model_ones_{phase} = {modeled[phase - 1]}")
+    for phase in (1, 2):
+        print(f"model_error = {modeled[phase - 1] - ones[phase - 1]}")
+
+
+def model_counts(folder):
+    """Both phase counts of the real-number model on this corner's parameters, noise off."""
+    work = pathlib.Path(folder) / "model"
+    work.mkdir(exist_ok=True)
+    params = model_params.corner_params(work)
+    params.update(noise_frontend=0, noise_ota=0, noise_ktc=0)
+    run_model.build(work, "icarus")
+    (first, second, _), = run_model.run(work, "icarus", params, 1, SLOT_CYCLES, GAP_CYCLES, 1)
+    return first, second
 
 
 def checks(folder):
@@ -637,6 +661,7 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (BenchError, DataError, ngspice_run.SimulationError, KeyError, OSError, ValueError) as error:
+    except (BenchError, DataError, ngspice_run.SimulationError, model_params.ParameterError,
+            run_model.ModelError, KeyError, OSError, ValueError) as error:
         print(f"chain: {error}", file=sys.stderr)
         sys.exit(1)

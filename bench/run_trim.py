@@ -1,6 +1,10 @@
 #!/usr/bin/env python3
-"""Trim bench: the front end at DC in every DEM state, codes through the quantizer,
-a two-point trim at 0 and 65 C, and the trimmed error at the row's temperature."""
+"""Trim bench: the front end at DC in every DEM state, codes through the real-number model's
+quantizer, a two-point trim at 0 and 65 C, and the trimmed error at the row's temperature.
+
+The model runs with the DC levels as its inputs and an ideal integrator, comparator and
+reference, without noise: the board's levels already carry the switched input capacitor's
+load, and the OTA's gain and settling have shares of their own in the error budget."""
 
 import os
 import pathlib
@@ -8,15 +12,18 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "model"))
 
 import numpy as np  # noqa: E402
 
+import model_params  # noqa: E402
 import ngspice_run  # noqa: E402
-import quantizer  # noqa: E402
+import run_model  # noqa: E402
 import trim  # noqa: E402
 from wrdata import DataError, column, read_table  # noqa: E402
 
 SLOT_CYCLES = 3200
+GAP_CYCLES = 64
 STATES = range(1, 6)
 
 
@@ -52,9 +59,23 @@ def slot_inputs(folder, phase, temperature):
     return list(column(table, "v(col)", path)[window] - column(table, "v(rep)", path)[window])
 
 
+def quantizer_params(inputs):
+    """The model with each state's input on COL against a REP at zero, no load, an ideal OTA and
+    comparator and no noise: only its quantizer acts."""
+    params = model_params.constants(27.0)
+    params.update(noise_frontend=0, noise_ota=0, noise_ktc=0, ota_gain=1e12, ota_offset_v=0.0,
+                  settle_rise=0.0, settle_fall=0.0, line_tau_s=1e-12,
+                  frontend_white=0.0, frontend_flicker=0.0, ota_white=0.0, ota_flicker=0.0,
+                  ota_noise_bw_hz=1.0)
+    for state, vin in enumerate(inputs, start=1):
+        params.update({f"col_{state}": vin, f"rep_{state}": 0.0, f"rcol_{state}": 0.0, f"rrep_{state}": 0.0})
+    return params
+
+
 def code_at(folder, temperature):
-    return quantizer.conversion_code(slot_inputs(folder, 1, temperature),
-                                     slot_inputs(folder, 2, temperature), SLOT_CYCLES)
+    inputs = slot_inputs(folder, 1, temperature) + slot_inputs(folder, 2, temperature)
+    (_, _, code), = run_model.run(folder, "icarus", quantizer_params(inputs), 1, SLOT_CYCLES, GAP_CYCLES, 1)
+    return code
 
 
 def main():
@@ -64,6 +85,7 @@ def main():
     temperatures = sorted({trim.TRIM_LOW_C, trim.TRIM_HIGH_C, temperature})
     text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temperatures)
     ngspice_run.run(folder, "trim", text)
+    run_model.build(folder, "icarus")
 
     low, high = code_at(folder, trim.TRIM_LOW_C), code_at(folder, trim.TRIM_HIGH_C)
     code = code_at(folder, temperature)
@@ -77,6 +99,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (DataError, ngspice_run.SimulationError, KeyError, OSError, ValueError) as error:
+    except (DataError, ngspice_run.SimulationError, run_model.ModelError, KeyError, OSError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         sys.exit(1)

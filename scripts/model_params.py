@@ -1,0 +1,249 @@
+"""Parameters of the real-number model from block simulations at the run's corner.
+
+Every figure here comes from ngspice runs made in the caller's run folder with the corner's
+header and netlist: nothing is read from an earlier run. The noise figures are estimates from
+.noise, since the transistors are silent in a transient.
+"""
+
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import numpy as np  # noqa: E402
+
+import loop_gain  # noqa: E402
+import ngspice_run  # noqa: E402
+from wrdata import DataError, column, read_table  # noqa: E402
+
+CLOCK_HZ = 2.048e6
+VREF = 0.3
+CIN = 50e-15
+CFB = 25e-15
+CINT = 100e-15
+STATES = 10
+TEST_CURRENT = 1e-9
+LINE_PROBE_HZ = 10e6
+BOLTZMANN = 1.380649e-23
+
+# the folded cascode's output stays in its high-gain region this far either side of vcm
+# (the two cascode pairs take about 0.5 V of each rail at 3.0 V)
+VSWING = 1.0
+
+# flicker is read below this frequency, the white floor above the flicker corner
+FLICKER_BAND_HZ = (1.0, 100.0)
+FRONTEND_WHITE_BAND_HZ = (3e3, 10e3)
+OTA_WHITE_BAND_HZ = (100e3, 1e6)
+
+
+class ParameterError(Exception):
+    pass
+
+
+def _include(path):
+    return f".include {ROOT / path}"
+
+
+def frontend_deck(header, netlist, temperature=None, noise=True, tag=""):
+    """Both banks, the bias array and the bias at DC with the switched input capacitor's load
+    taken out: the ten DEM states as they are, then with 1 nA drawn from COL and from REP for
+    each line's source resistance, a small-signal current at 10 MHz for the line's capacitance,
+    and, with noise, .noise of COL less REP in one state of each phase. A temperature other
+    than the corner's is set in the deck."""
+    lines = ["front end for the model's parameters",
+             f".include {header}", f".include {netlist}",
+             _include("spice/pixel_bank.sp"), _include("bench/photodiode.sp"),
+             _include("bench/frontend_board.sp"),
+             "itestcol col 0 dc 0 ac 0",
+             "itestrep rep 0 dc 0 ac 0",
+             ".options method=gear reltol=1e-6",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+             *([f"option temp={temperature:g}"] if temperature is not None else []),
+             "alter rsc = 1e15",
+             f"dc vstate 0 {STATES - 1} 1", f"wrdata model_levels{tag}.txt v(col) v(rep)",
+             f"alter itestcol dc = {TEST_CURRENT:g}",
+             f"dc vstate 0 {STATES - 1} 1", f"wrdata model_levels_col{tag}.txt v(col) v(rep)",
+             "alter itestcol dc = 0",
+             f"alter itestrep dc = {TEST_CURRENT:g}",
+             f"dc vstate 0 {STATES - 1} 1", f"wrdata model_levels_rep{tag}.txt v(col) v(rep)",
+             "alter itestrep dc = 0",
+             "alter vstate dc = 0",
+             "alter itestcol acmag = 1",
+             f"ac lin 1 {LINE_PROBE_HZ:g} {LINE_PROBE_HZ:g}",
+             "let zcol = mag(v(col))",
+             'echo "line_impedance $&zcol"',
+             "alter itestcol acmag = 0"]
+    for phase, state in ((1, 0), (2, 5)) if noise else ():
+        lines += [f"alter vstate dc = {state}",
+                  "noise v(col, rep) vnoise dec 10 1 100k",
+                  "setplot previous",
+                  "let density = onoise_spectrum",
+                  f"wrdata model_noise_{phase}.txt density"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ota_noise_deck(header, netlist, vdd):
+    """The OTA as a follower on its own bias block, input at mid-supply: .noise referred to
+    the input."""
+    lines = ["ota input noise for the model's parameters",
+             f".include {header}", f".include {netlist}",
+             "vdda vdda 0 {vdd}",
+             "xbias vbn vbc iota vcm vrst vdda 0 bias",
+             "cwi iota 0 10f",
+             "cwv vcm 0 20f",
+             f"vin inp 0 dc {vdd / 2:.6g} ac 1",
+             "xota inp out out iota vdda 0 ota",
+             "cload out 0 100f",
+             ".options method=gear reltol=1e-6",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+             "op",
+             "noise v(out) vin dec 10 1 10meg",
+             "setplot previous",
+             "let density = inoise_spectrum",
+             "wrdata model_ota_noise.txt density",
+             "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_states(path):
+    table = read_table(path)
+    states = column(table, "v-sweep", path)
+    if not np.array_equal(states, np.arange(STATES)):
+        raise DataError(f"{path}: the states swept are {states.tolist()}, not 0 to {STATES - 1}")
+    return column(table, "v(col)", path), column(table, "v(rep)", path)
+
+
+def fit_noise(frequency, density, white_band):
+    """(white V2/Hz, flicker K in V2) of a density in V/rtHz: K from the mean of f S(f) over
+    the flicker band less the white floor, the floor from the mean of S(f) over white_band."""
+    frequency, power = np.asarray(frequency, float), np.asarray(density, float) ** 2
+    if frequency.size < 2 or not np.all(np.isfinite(power)) or np.any(power <= 0):
+        raise ParameterError("the noise density is empty, not finite or not positive")
+    white_part = (frequency >= white_band[0]) & (frequency <= white_band[1])
+    flicker_part = (frequency >= FLICKER_BAND_HZ[0]) & (frequency <= FLICKER_BAND_HZ[1])
+    if not white_part.any() or not flicker_part.any():
+        raise ParameterError("the noise sweep misses the flicker or the white band")
+    white = float(np.min(power[white_part]))
+    flicker = float(np.mean(frequency[flicker_part] * (power[flicker_part] - white)))
+    if flicker <= 0:
+        raise ParameterError("no flicker noise above the white floor")
+    return white, flicker
+
+
+def noise_table(path):
+    table = read_table(path)
+    return column(table, "frequency", path), column(table, "density", path)
+
+
+def frontend(folder, header, netlist, temperature=None, noise=True, tag=""):
+    """DC levels, source resistances, the line's time constant and, with noise, the noise of
+    COL less REP."""
+    log, _ = ngspice_run.run(folder, f"model_frontend{tag}",
+                             frontend_deck(header, netlist, temperature, noise, tag))
+    col, rep = read_states(pathlib.Path(folder) / f"model_levels{tag}.txt")
+    col_drawn, _ = read_states(pathlib.Path(folder) / f"model_levels_col{tag}.txt")
+    _, rep_drawn = read_states(pathlib.Path(folder) / f"model_levels_rep{tag}.txt")
+    params = {}
+    for index in range(STATES):
+        resistance_col = (col[index] - col_drawn[index]) / TEST_CURRENT
+        resistance_rep = (rep[index] - rep_drawn[index]) / TEST_CURRENT
+        if resistance_col <= 0 or resistance_rep <= 0:
+            raise ParameterError(f"state {index + 1}: a line's source resistance is not positive")
+        params[f"col_{index + 1}"] = float(col[index])
+        params[f"rep_{index + 1}"] = float(rep[index])
+        params[f"rcol_{index + 1}"] = float(resistance_col)
+        params[f"rrep_{index + 1}"] = float(resistance_rep)
+
+    match = re.search(r"^line_impedance\s+([-+0-9.eE]+)", log, re.M)
+    if not match:
+        raise ParameterError("the front end's log has no line impedance")
+    capacitance = 1.0 / (2 * math.pi * LINE_PROBE_HZ * float(match.group(1)))
+    params["line_tau_s"] = params["rcol_1"] * capacitance
+
+    if not noise:
+        return params
+    # each phase's noise lasts half the conversion, so the model takes their mean density
+    fits = [fit_noise(*noise_table(pathlib.Path(folder) / f"model_noise_{phase}.txt"), FRONTEND_WHITE_BAND_HZ)
+            for phase in (1, 2)]
+    params["frontend_white"] = sum(fit[0] for fit in fits) / 2
+    params["frontend_flicker"] = sum(fit[1] for fit in fits) / 2
+    return params
+
+
+def ota(folder, header, netlist, vdd):
+    """DC gain, offset and the phi2 crossover from the ota bench's deck, and the input noise."""
+    folder = pathlib.Path(folder)
+    work = folder / "model_ota"
+    work.mkdir(exist_ok=True)
+    shutil.copy(folder / ".spiceinit", work / ".spiceinit")
+    text = (ROOT / "bench/ota.sp").read_text().splitlines()
+    body = [re.sub(r"^\.include (\S+)", lambda found: f".include {ROOT / found.group(1)}", line)
+            for line in text[1:]]
+    deck = "\n".join([text[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+    log, _ = ngspice_run.run(work, "ota", deck)
+    match = re.search(r"^ota_offset_uv\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not match:
+        raise ParameterError("the ota deck printed no offset")
+    figures = loop_gain.measure(read_table(work / "loop_gain.txt"))
+
+    ngspice_run.run(folder, "model_ota_noise", ota_noise_deck(header, netlist, vdd))
+    frequency, density = noise_table(folder / "model_ota_noise.txt")
+    white, flicker = fit_noise(frequency, density, OTA_WHITE_BAND_HZ)
+    return {"ota_gain": 10 ** (figures["dc_gain_db"] / 20),
+            "ota_offset_v": float(match.group(1)) * 1e-6,
+            "ota_white": white,
+            "ota_flicker": flicker,
+            # one-pole closed loop in phi2: noise bandwidth pi/2 times the crossover
+            "ota_noise_bw_hz": math.pi / 2 * figures["ugf_phi2_mhz"] * 1e6}
+
+
+def settling(folder):
+    """Residual of each sign when phi2 ends, from the timing bench's transient of the whole top,
+    run in a folder of its own."""
+    work = pathlib.Path(folder).resolve() / "model_timing"
+    work.mkdir(exist_ok=True)
+    environment = dict(os.environ, SIGNOFF_DIR=str(work))
+    result = subprocess.run([sys.executable, str(ROOT / "bench/run_timing.py")], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    (work / "timing.out").write_text(result.stdout + result.stderr)
+    if result.returncode:
+        raise ParameterError(f"the timing transient failed; see {work / 'timing.out'}")
+    return parse_settling(result.stdout)
+
+
+def parse_settling(text):
+    figures = {}
+    for name in ("residual_rise_pct", "residual_fall_pct"):
+        match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
+        if not match:
+            raise ParameterError(f"the timing transient printed no {name}")
+        figures[name] = abs(float(match.group(1))) / 100
+    return {"settle_rise": figures["residual_rise_pct"], "settle_fall": figures["residual_fall_pct"]}
+
+
+def constants(temperature_c):
+    return {"clock_hz": CLOCK_HZ, "vref": VREF, "cin": CIN, "cfb": CFB, "cint": CINT, "vswing": VSWING,
+            "temperature_k": temperature_c + 273.15,
+            # a first-order loop shapes the comparator's offset out of the count, so it is
+            # taken as zero and no bench measures it
+            "comparator_offset_v": 0.0,
+            "noise_frontend": 1, "noise_ota": 1, "noise_ktc": 1, "vint_start": 0.0}
+
+
+def corner_params(folder):
+    """Every parameter of the model at the run's corner, from this run's block simulations."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    ngspice_run.write_spiceinit(folder)
+    params = constants(float(os.environ["SIGNOFF_TEMP"]))
+    params.update(frontend(folder, header, netlist))
+    params.update(ota(folder, header, netlist, vdd))
+    params.update(settling(folder))
+    return params
