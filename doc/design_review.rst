@@ -68,14 +68,14 @@ not built yet, the row says so and the part stands in the open items of the sign
        residue.
      - moderate
      - The controller holds int_reset for max(gap_cycles, 1) cycles at the start of each phase.
-     - A scratch Icarus run with gap_cycles = 0 was read. The controller's own self-checking bench
-       is not built yet.
+     - logic bench, case 2: gap_cycles = 0 with the model's integrator started at its rail. The
+       testbench checks that int_reset is high in the one-cycle gap at the start of each phase.
    * - R7
      - slot_cycles = 4095 gives 20,475 counts a phase, which overflows 14 bits.
      - moderate
      - ones1 and ones2 are 15 bits and code is 16 bits.
-     - A scratch Icarus run with slot_cycles = 4095 was read. The controller's own bench is not
-       built yet.
+     - logic bench, case 3: slot_cycles = 4095 with the bit held at 1 gives ones1 = ones2 =
+       20475 and code 0.
    * - R8
      - 480 cycles are 234.4 us, which leaves no time for the bias to start, and a power average
        over a whole conversion would need 32,640 transistor cycles.

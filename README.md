@@ -90,10 +90,10 @@ doc/crossings.rst, with their run.
 
 The project needs `signoff`, the sign-off command that judges every row of the specification
 (`signoff run signoff/pixtherm.toml`); it is installed on the design machines and is not part of
-this repository. It also needs ngspice 45 with OSDI and XSPICE (d_cosim), Icarus Verilog 13, the IHP
-SG13G2 kit under `$PDK_ROOT`, GNU make, patch and Python 3 with NumPy. The bias array's layout
-needs Magic 8.3 with the kit's Magic files, and its picture KLayout's Python module (the Python
-in `$PYTHON_EXE`).
+this repository. It also needs ngspice 45 with OSDI and XSPICE (d_cosim), Icarus Verilog 13,
+Verilator 5 for the controller's testbench, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, patch
+and Python 3 with NumPy. The bias array's layout needs Magic 8.3 with the kit's Magic files, and
+its picture KLayout's Python module (the Python in `$PYTHON_EXE`).
 
 ## Use
 
@@ -119,10 +119,10 @@ locked corner.
 | folder | contents |
 |---|---|
 | spice/ | one block a file: pixel, pixel_bank, bias_array, bias, ota, integrator, comparator, phase_generator, reference_mux, level_up, level_down and the analog top pixtherm |
-| bench/ | ngspice decks and command benches of the specification's rows, the board around the top, the photodiode bench model, the folded pixel bank of the chain's transients and the controller's co-simulation wrapper |
+| bench/ | ngspice decks and command benches of the specification's rows, the board around the top, the photodiode bench model, the folded pixel bank of the chain's transients, the controller's co-simulation wrapper, and the controller's testbench and reset test |
 | layout/ | the bias array's layout, a Magic Tcl script on the kit's device generators |
 | rtl/ | the controller in SystemVerilog |
 | scripts/ | error budget, trim, stand-in quantizer, the benches' measurements and the layout picture |
 | signoff/ | the sign-off configurations of the IP and of the drawn bias array, the locked limits and the open items |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the design review, the bias array's layout with its picture, and one note for each design failure met |
+| doc/ | the design review, the controller, the bias array's layout with its picture, and one note for each design failure met |
