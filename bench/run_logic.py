@@ -31,15 +31,15 @@ IDEAL = {
     "cfb": 25e-15,
     "cint": 100e-15,
     "vswing": VSWING,
-    # line resistances and settling small but positive, so that no term of the model divides by zero
+    # line resistances and time constant small but positive, so that no term of the model divides by zero
     **{f"rcol_{state}": 1.0 for state in range(1, 11)},
     **{f"rrep_{state}": 1.0 for state in range(1, 11)},
     "line_tau_s": 1e-12,
     "ota_gain": 1e9,
     "ota_offset_v": 0.0,
     "comparator_offset_v": 0.0,
-    "settle_rise": 1.0,
-    "settle_fall": 1.0,
+    "settle_rise": 0.0,
+    "settle_fall": 0.0,
     "temperature_k": 300.15,
     "frontend_white": 0.0,
     "frontend_flicker": 0.0,
