@@ -68,8 +68,9 @@ not built yet, the row says so and the part stands in the open items of the sign
        residue.
      - moderate
      - The controller holds int_reset for max(gap_cycles, 1) cycles at the start of each phase.
-     - A scratch Icarus run with gap_cycles = 0 was read. The controller's own self-checking bench
-       is not built yet.
+     - A scratch Icarus run with gap_cycles = 0 was read. The real-number model's test starts the
+       integrator at either rail with gap_cycles = 0 and counts as from the reset level. The
+       controller's own self-checking bench is not built yet.
    * - R7
      - slot_cycles = 4095 gives 20,475 counts a phase, which overflows 14 bits.
      - moderate
@@ -107,8 +108,9 @@ not built yet, the row says so and the part stands in the open items of the sign
        cycle's phi2, and the last phi2 of a slot integrates the last counted bit. Outside a slot
        phi1 stays on and phi2 off, so the integrator holds and a bit strobed in a gap is neither
        integrated nor counted.
-     - chain bench (its count error would show a stale or lost bit). The real-number model must
-       follow the same order and is not built yet.
+     - chain bench (its count error would show a stale or lost bit). The real-number model
+       follows the same order, and its test matches both phase counts of the ideal quantizer
+       exactly with a different input in each slot.
    * - R11
      - The start-up row timed the first crossing of half the nominal current, with one ramp. A
        bias kicked past half current by a fast ramp that then decays to the zero-current state

@@ -36,8 +36,8 @@ in a fresh clone of commit d2b1e29 with an empty HOME, on 2026-12-21, unless the
 run O. Its verdicts were SIGNOFF OPEN for the IP, with every locked row that a bench measures
 met and the rest in signoff/pending, and SIGNOFF PASS for the drawn bias array. The bias array
 is simulated as extracted from its layout in every bench that holds it; every other block is a
-schematic with the kit's junction areas and estimated wire loads. The real-number model does
-not exist yet. Only `SIGNOFF PASS` from `signoff run` signs the IP off.
+schematic with the kit's junction areas and estimated wire loads. The real-number model
+(model/) was not part of these runs. Only `SIGNOFF PASS` from `signoff run` signs the IP off.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
@@ -48,7 +48,7 @@ not exist yet. Only `SIGNOFF PASS` from `signoff run` signs the IP off.
 | bias_startup | at most 100 us | 17.1 us worst (slow_cold, from the dead state); dead state 11.3 typ, 11.5 slow_hot, 10.8 fast_cold; 1 us ramp 7.1 us worst | schematic, every corner | N |
 | count_error_typ | within +-4 counts | +0.04 (phase 1: 80 ones, 79.96 predicted) and +1.44 (phase 2: 62 ones, 60.56 predicted), code 18 | extracted array, typ | N |
 | count_error | within +-4 counts | +1.95 worst (slow_hot, phase 2); slow_hot +0.76 and +1.95 (code 22), slow_cold +0.52 and +1.83 (code 15), fast_cold -0.18 and +0.15 (code 16) | extracted array, every corner | N |
-| model_agreement, resolution | +-3 counts, 0.15 C rms | the real-number model is not built yet | model | |
+| model_agreement, resolution | +-3 counts, 0.15 C rms | the real-number model is built (model/), but no bench of the sign-off runs it yet | model | |
 | power | at most 160 uW | analog 38.5 uW; the controller's share waits for the routed netlist | extracted array, typ | N |
 | logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | the controller's bench, reset test and flow are not built yet | | |
 | strobe_after_phi2 (project) | at least 1 ns | 1.31 ns worst (fast_cold); 1.93 typ, 2.94 slow_hot, 2.20 slow_cold | schematic, every corner | N |
@@ -90,10 +90,10 @@ doc/crossings.rst, with their run.
 
 The project needs `signoff`, the sign-off command that judges every row of the specification
 (`signoff run signoff/pixtherm.toml`); it is installed on the design machines and is not part of
-this repository. It also needs ngspice 45 with OSDI and XSPICE (d_cosim), Icarus Verilog 13, the IHP
-SG13G2 kit under `$PDK_ROOT`, GNU make, patch and Python 3 with NumPy. The bias array's layout
-needs Magic 8.3 with the kit's Magic files, and its picture KLayout's Python module (the Python
-in `$PYTHON_EXE`).
+this repository. It also needs ngspice 45 with OSDI and XSPICE (d_cosim), Icarus Verilog 13,
+Verilator 5 (for the real-number model), the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, patch
+and Python 3 with NumPy. The bias array's layout needs Magic 8.3 with the kit's Magic files,
+and its picture KLayout's Python module (the Python in `$PYTHON_EXE`).
 
 ## Use
 
@@ -122,6 +122,7 @@ locked corner.
 | bench/ | ngspice decks and command benches of the specification's rows, the board around the top, the photodiode bench model, the folded pixel bank of the chain's transients and the controller's co-simulation wrapper |
 | layout/ | the bias array's layout, a Magic Tcl script on the kit's device generators |
 | rtl/ | the controller in SystemVerilog |
+| model/ | the real-number model of the analog part, its conversion testbench around the controller and its Python driver |
 | scripts/ | error budget, trim, stand-in quantizer, the benches' measurements and the layout picture |
 | signoff/ | the sign-off configurations of the IP and of the drawn bias array, the locked limits and the open items |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
