@@ -14,30 +14,30 @@ CROSSINGS_CORNERS := slow_cold fast_hot_low slow_cold_bcs fast_cold_wcs typ slow
 # because it ran over 20 CPU minutes at typ alone
 CROSSINGS_BENCHES := startup ota frontend comparator timing
 
-.PHONY: all chain chain_checks model trim_noise sim test pytest signoff pending budget venv lock clean layout layout_png crossings
+.PHONY: all chain chain_checks model model_build trim_noise sim test pytest signoff pending budget venv lock clean layout layout_png crossings
 
 all: test
 
 # one conversion of the whole chain at the typical corner, controller co-simulated
-chain: layout
+chain: layout model_build
 	signoff sim $(CONFIG) chain --corner typ
 
 # outside CI: the gap settling, the integrator's hold over a gap and the modulator's offset at
 # every locked corner, the figures that the chain's conversion takes as given
-chain_checks: layout
+chain_checks: layout model_build
 	signoff sim $(CONFIG) chain_checks --corner typ,slow_hot,slow_cold,fast_cold --out build/chain_checks
 
 # one full 16 ms conversion of the real-number model at typical, on that corner's block simulations
-model: layout
+model: layout model_build
 	signoff sim $(CONFIG) model_conversion --corner typ --out build/model_conversion
 
 # outside CI: trims from single and from 16-averaged model conversions over 200 seeds at the
 # trim bench's corners (design review R5)
-trim_noise: layout
+trim_noise: layout model_build
 	signoff sim $(CONFIG) trim_noise --corner typ,slow_hot,fast_cold --out build/trim_noise
 
 # any bench at one corner while designing: make sim BENCH=ota CORNER=slow_cold
-sim: layout
+sim: layout model_build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # the project's test command: measurement tests, then the whole sign-off of the IP and, beside
@@ -64,14 +64,18 @@ layout_png: layout
 
 venv: $(VENV)/bin/pytest
 
+# both simulators' builds of the real-number model around the controller, which the benches run
+model_build:
+	python3 model/run_model.py --build-only
+
 $(VENV)/bin/pytest:
 	python3 -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install --quiet pytest
 
-pytest: venv
+pytest: venv model_build
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model_build
 	signoff run $(CONFIG)
 
 pending:

@@ -599,8 +599,8 @@ def model_counts(folder):
     work.mkdir(exist_ok=True)
     params = model_params.corner_params(work)
     params.update(noise_frontend=0, noise_ota=0, noise_ktc=0)
-    run_model.build(work, "icarus")
-    (first, second, _), = run_model.run(work, "icarus", params, 1, SLOT_CYCLES, GAP_CYCLES, 1)
+    (first, second, _), = run_model.run(run_model.built("verilator"), "verilator", params, 1, SLOT_CYCLES,
+                                        GAP_CYCLES, 1, work=work)
     return first, second
 
 

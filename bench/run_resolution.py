@@ -4,7 +4,10 @@ conversions over seeds, and the temperature noise of one conversion.
 
 The noise in the model is sized from .noise of the front end and of the OTA, so every noise
 figure printed here is an estimate. 200 seeds put the standard error of an rms figure at
-1/sqrt(2 * 199), 5 %, or 0.007 C at the 0.15 C limit.
+1/sqrt(2 * 199), 5 %, or 0.007 C at the 0.15 C limit. Each source's share is the rms of its own
+input-referred noise summed over the counted cycles, which the model prints with every code;
+the quantization's share is the code's rms about a plane over inputs spread across one count of
+each phase, without noise. The resolution is the rms of the codes themselves.
 """
 
 import concurrent.futures
@@ -26,10 +29,11 @@ from wrdata import DataError  # noqa: E402
 SLOT_CYCLES = 3200
 GAP_CYCLES = 64
 SEEDS = 200
-# seeds run again in Icarus, against Verilator's codes
-CROSS_CHECK_SEEDS = 2
+# seeds run again in Icarus, against Verilator's codes; a full conversion takes Icarus about
+# 30 CPU seconds
+CROSS_CHECK_SEEDS = 1
 # temperature step either side of the corner for its sensitivity
-STEP_K = 5.0
+STEP_K = 10.0
 SOURCES = ("frontend", "ota", "ktc")
 
 
@@ -41,13 +45,17 @@ def quiet(params):
     return dict(params, noise_frontend=0, noise_ota=0, noise_ktc=0)
 
 
-def alone(params, source):
-    return dict(quiet(params), **{f"noise_{source}": 1})
+def convert(folder, params, seed=1, simulator="verilator", conversions=1):
+    """Conversions of make model_build's build, run in folder."""
+    return run_model.run(run_model.built(simulator), simulator, params, seed, SLOT_CYCLES, GAP_CYCLES,
+                         conversions, work=folder)
 
 
 def codes(folder, simulator, params, seeds):
-    return np.array([run_model.run(folder, simulator, params, seed, SLOT_CYCLES, GAP_CYCLES, 1)[0][2]
-                     for seed in seeds], dtype=float)
+    """Each seed's code and each source's share of it (an estimate), one conversion a seed."""
+    results = [convert(folder, params, seed, simulator) for seed in seeds]
+    shares = {source: np.array([result.noise_codes[0][source] for result in results]) for source in SOURCES}
+    return np.array([result[0][2] for result in results], dtype=float), shares
 
 
 def rms(values):
@@ -55,23 +63,27 @@ def rms(values):
 
 
 def quantization_spread(folder, params, count=SEEDS):
-    """Rms of the code about a straight line, noise off, over inputs spread evenly across one
-    code: phase 1's levels move by up to one code's worth of input."""
+    """Rms of the code about a plane, noise off, over inputs spread evenly across one count of
+    each phase: phase 1's levels move by (k/count) and phase 2's by (37 k mod count)/count of
+    the input that moves a phase count by one, so that the two phases' errors vary apart."""
     step = params["vref"] / (5 * SLOT_CYCLES)
-    shifts = np.arange(count) / count * step
+    first = np.arange(count) / count * step
+    second = (37 * np.arange(count) % count) / count * step
     results = []
-    for shift in shifts:
+    for shift1, shift2 in zip(first, second):
         moved = dict(params)
         for state in range(1, 6):
-            moved[f"col_{state}"] = params[f"col_{state}"] + shift
-        results.append(run_model.run(folder, "verilator", quiet(moved), 1, SLOT_CYCLES, GAP_CYCLES, 1)[0][2])
-    slope, intercept = np.polyfit(shifts, results, 1)
-    return rms(np.array(results) - (slope * shifts + intercept))
+            moved[f"col_{state}"] = params[f"col_{state}"] + shift1
+            moved[f"col_{state + 5}"] = params[f"col_{state + 5}"] + shift2
+        results.append(convert(folder, quiet(moved))[0][2])
+    plane = np.column_stack([np.ones(count), first, second])
+    coefficients, *_ = np.linalg.lstsq(plane, np.array(results, dtype=float), rcond=None)
+    return rms(np.array(results) - plane @ coefficients)
 
 
 def parameters(folder, temperature, with_sides=True):
     """This corner's parameters and, with_sides, the front end's at STEP_K either side; the
-    long timing transient runs beside the short block runs and the model's builds."""
+    long timing transient runs beside the short block runs."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     ngspice_run.write_spiceinit(folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
@@ -81,8 +93,6 @@ def parameters(folder, temperature, with_sides=True):
         params.update(model_params.ota(folder, header, netlist, float(os.environ["SIGNOFF_VDD"])))
         sides = [model_params.frontend(folder, header, netlist, temperature + sign * STEP_K, False, f"_{name}")
                  for sign, name in ((-1, "cold"), (1, "hot"))] if with_sides else []
-        for simulator in ("verilator", "icarus"):
-            run_model.build(folder, simulator)
         params.update(settled.result())
     run_model.write_params(folder / "model_params.txt", params)
     return params, sides
@@ -90,7 +100,7 @@ def parameters(folder, temperature, with_sides=True):
 
 def one_conversion(folder, temperature):
     params, _ = parameters(folder, temperature, with_sides=False)
-    (first, second, code), = run_model.run(folder, "verilator", params, 1, SLOT_CYCLES, GAP_CYCLES, 1)
+    (first, second, code), = convert(folder, params)
     print(f"ones1 = {first}")
     print(f"ones2 = {second}")
     print(f"code = {code}")
@@ -111,18 +121,17 @@ def main(arguments):
     for side in sides:
         moved = dict(params)
         moved.update(side)
-        side_codes.append(run_model.run(folder, "verilator", quiet(moved), 1, SLOT_CYCLES, GAP_CYCLES, 1)[0][2])
+        side_codes.append(convert(folder, quiet(moved))[0][2])
     sensitivity = (side_codes[1] - side_codes[0]) / (2 * STEP_K)
     if sensitivity <= 0:
         raise BenchError(f"the code does not rise with temperature ({side_codes})")
 
     seeds = range(1, SEEDS + 1)
-    everything = codes(folder, "verilator", params, seeds)
-    cross = codes(folder, "icarus", params, seeds[:CROSS_CHECK_SEEDS])
+    everything, shares = codes(folder, "verilator", params, seeds)
+    cross, _ = codes(folder, "icarus", params, seeds[:CROSS_CHECK_SEEDS])
     if not np.array_equal(cross, everything[:CROSS_CHECK_SEEDS]):
         raise BenchError(f"Icarus gave codes {cross.tolist()} where Verilator gave "
                          f"{everything[:CROSS_CHECK_SEEDS].tolist()}")
-    shares = {source: rms(codes(folder, "verilator", alone(params, source), seeds)) for source in SOURCES}
     quantization = quantization_spread(folder, params)
     (folder / "codes.txt").write_text("".join(f"{seed} {code:.0f}\n" for seed, code in zip(seeds, everything)))
 
@@ -132,7 +141,7 @@ def main(arguments):
     print(f"code_rms_est = {rms(everything):.4f}")
     print(f"simulators_agree_seeds = {CROSS_CHECK_SEEDS}")
     for source in SOURCES:
-        print(f"share_{source}_est_c = {shares[source] / sensitivity:.4f}")
+        print(f"share_{source}_est_c = {rms(shares[source]) / sensitivity:.4f}")
     print(f"share_quantization_c = {quantization / sensitivity:.4f}")
     print(f"resolution_c = {rms(everything) / sensitivity:.4f}")
     return 0

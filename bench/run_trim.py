@@ -72,9 +72,11 @@ def quantizer_params(inputs):
     return params
 
 
-def code_at(folder, temperature):
+def code_at(folder, temperature, work=None):
+    """The model's code from the levels in folder, run in work (by default folder)."""
     inputs = slot_inputs(folder, 1, temperature) + slot_inputs(folder, 2, temperature)
-    (_, _, code), = run_model.run(folder, "icarus", quantizer_params(inputs), 1, SLOT_CYCLES, GAP_CYCLES, 1)
+    (_, _, code), = run_model.run(run_model.built("verilator"), "verilator", quantizer_params(inputs), 1,
+                                  SLOT_CYCLES, GAP_CYCLES, 1, work=work if work is not None else folder)
     return code
 
 
@@ -85,7 +87,6 @@ def main():
     temperatures = sorted({trim.TRIM_LOW_C, trim.TRIM_HIGH_C, temperature})
     text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temperatures)
     ngspice_run.run(folder, "trim", text)
-    run_model.build(folder, "icarus")
 
     low, high = code_at(folder, trim.TRIM_LOW_C), code_at(folder, trim.TRIM_HIGH_C)
     code = code_at(folder, temperature)

@@ -23,7 +23,7 @@ import model_params  # noqa: E402
 import ngspice_run  # noqa: E402
 import run_model  # noqa: E402
 import trim  # noqa: E402
-from run_resolution import GAP_CYCLES, SLOT_CYCLES, BenchError, parameters, quiet  # noqa: E402
+from run_resolution import BenchError, convert, parameters, quiet  # noqa: E402
 from wrdata import DataError  # noqa: E402
 
 SEEDS = 200
@@ -39,7 +39,7 @@ def at_temperature(folder, params, temperature):
 
 
 def mean_code(folder, params, seed, conversions):
-    results = run_model.run(folder, "verilator", params, seed, SLOT_CYCLES, GAP_CYCLES, conversions)
+    results = convert(folder, params, seed, conversions=conversions)
     return float(np.mean([code for _, _, code in results]))
 
 

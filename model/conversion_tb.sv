@@ -85,6 +85,8 @@ module conversion_tb;
             end while (done !== 1'b1);
             $display("conversion %0d ones1 %0d ones2 %0d code %0d",
                      conversion, ones1, ones2, $signed(code));
+            $display("noise %0d frontend %.6f ota %.6f ktc %.6f",
+                     conversion, model.noise_code_frontend, model.noise_code_ota, model.noise_code_ktc);
         end
         $finish;
     end

@@ -51,6 +51,10 @@ module pixtherm_model (
     // state
     real vint;
     real col_line, rep_line, col_target, rep_target;
+
+    // each source's input-referred noise summed over a phase's counted cycles, in codes:
+    // phase 1 adds, phase 2 subtracts, so at done these are its shares of the code (estimates)
+    real noise_code_frontend, noise_code_ota, noise_code_ktc;
     real frontend_section [0:SECTIONS-1];
     real ota_section [0:SECTIONS-1];
     int  dem_state;
@@ -381,6 +385,9 @@ module pixtherm_model (
         rep_line = rep_target;
         vint = ota_offset_v * ota_gain / (1.0 + ota_gain) + vint_start;
         bitstream = 1'b0;
+        noise_code_frontend = 0.0;
+        noise_code_ota = 0.0;
+        noise_code_ktc = 0.0;
 
         $display("pixtherm_model: seed %0d, noise estimates from .noise densities: frontend %0d ota %0d ktc %0d",
                  seed, noise_frontend, noise_ota, noise_ktc);
@@ -395,7 +402,7 @@ module pixtherm_model (
     always @(posedge clk) begin
         int  state;
         real frontend_noise, ota_noise, ktc_noise;
-        real vin, charge, settled, change, unsettled;
+        real vin, charge, settled, change, unsettled, code_weight;
 
         state = decode_state(unit_on);
         if (state == 0 && run === 1'b1)
@@ -423,6 +430,19 @@ module pixtherm_model (
         set_targets(dem_state, run === 1'b1);
         col_line = relax(col_line, col_target);
         rep_line = relax(rep_line, rep_target);
+
+        // a conversion starts with phase 1's reset
+        if (int_reset === 1'b1 && dem_state == 1) begin
+            noise_code_frontend = 0.0;
+            noise_code_ota = 0.0;
+            noise_code_ktc = 0.0;
+        end
+        if (run === 1'b1 && int_reset !== 1'b1) begin
+            code_weight = (dem_state > 5 ? -1.0 : 1.0) * cin / (2.0 * cfb * vref);
+            noise_code_frontend += code_weight * attenuation(dem_state) * frontend_noise;
+            noise_code_ota += code_weight * (cin + cfb) / cin * ota_noise;
+            noise_code_ktc += code_weight * ktc_noise;
+        end
 
         if (int_reset === 1'b1) begin
             vint = (ota_offset_v + ota_noise) * ota_gain / (1.0 + ota_gain);

@@ -23,6 +23,8 @@ SOURCES = [
 ]
 TOP = "conversion_tb"
 SIMULATORS = ("icarus", "verilator")
+# where make model_build puts both builds, which the benches run
+BUILT = ROOT / "build" / "model"
 
 STATES = range(1, 11)
 NOISE_SWITCHES = ("noise_frontend", "noise_ota", "noise_ktc")
@@ -41,6 +43,8 @@ KEYS = (
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 CONVERSION = re.compile(r"conversion (\d+) ones1 (\d+) ones2 (\d+) code (-?\d+)")
+NOISE = re.compile(r"noise (\d+) frontend (\S+) ota (\S+) ktc (\S+)")
+SOURCES_OF_NOISE = ("frontend", "ota", "ktc")
 
 
 class ModelError(RuntimeError):
@@ -50,9 +54,11 @@ class ModelError(RuntimeError):
 class Conversions(list):
     """(ones1, ones2, code) of each conversion, with the noise sources that were on."""
 
-    def __init__(self, rows, noise_sources):
+    def __init__(self, rows, noise_sources, noise_codes=()):
         super().__init__(rows)
         self.noise_sources = tuple(noise_sources)
+        # each conversion's {source: its share of the code}, an estimate
+        self.noise_codes = list(noise_codes)
 
     @property
     def noise_note(self):
@@ -112,6 +118,14 @@ def executable(folder, simulator):
     raise ModelError(f"unknown simulator {simulator!r}, expected one of {SIMULATORS}")
 
 
+def built(simulator):
+    """The folder of make model_build's build for simulator; raises if it is not there."""
+    folder = BUILT / simulator
+    if not executable(folder, simulator).exists():
+        raise ModelError(f"no {simulator} build of the model in {folder}; run make model_build")
+    return folder
+
+
 def build(folder, simulator):
     """Compile the model, the controller and the testbench into folder; returns the executable."""
     folder = pathlib.Path(folder).resolve()
@@ -165,13 +179,38 @@ def parse_conversions(text, conversions):
     return rows
 
 
-def run(folder, simulator, params, seed, slot_cycles, gap_cycles, conversions):
+def parse_noise(text, conversions):
+    """Each conversion's noise shares of the code, from the testbench's noise lines."""
+    shares = []
+    for line in text.splitlines():
+        if not line.startswith("noise"):
+            continue
+        match = NOISE.fullmatch(line.strip())
+        if not match:
+            raise ModelError(f"unparsed line: {line!r}")
+        if int(match.group(1)) != len(shares) + 1:
+            raise ModelError(f"noise line {match.group(1)} out of order after {len(shares)}")
+        try:
+            values = [float(match.group(index)) for index in (2, 3, 4)]
+        except ValueError:
+            raise ModelError(f"unparsed line: {line!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ModelError(f"noise line {match.group(1)} is not finite")
+        shares.append(dict(zip(SOURCES_OF_NOISE, values)))
+    if len(shares) != conversions:
+        raise ModelError(f"{len(shares)} noise lines printed, expected {conversions}")
+    return shares
+
+
+def run(folder, simulator, params, seed, slot_cycles, gap_cycles, conversions, work=None):
     """Run conversions back to back; returns Conversions of (ones1, ones2, code).
 
     params is a dict of every key or the path of a parameter file. The executable must have
-    been built into folder by build().
+    been built into folder by build(). The run and its parameter file are in work, by default
+    folder.
     """
     folder = pathlib.Path(folder).resolve()
+    work = pathlib.Path(work).resolve() if work is not None else folder
     target = executable(folder, simulator)
     if not target.exists():
         raise ModelError(f"{target} not built; call build() first")
@@ -183,7 +222,7 @@ def run(folder, simulator, params, seed, slot_cycles, gap_cycles, conversions):
     # a file is left to the model's own checks, and read here only once the model took it
     written = None
     if isinstance(params, dict):
-        handle, written = tempfile.mkstemp(prefix="params_", suffix=".txt", dir=folder)
+        handle, written = tempfile.mkstemp(prefix="params_", suffix=".txt", dir=work)
         os.close(handle)
         write_params(written, params)
         path = pathlib.Path(written)
@@ -194,7 +233,7 @@ def run(folder, simulator, params, seed, slot_cycles, gap_cycles, conversions):
                  f"+gap_cycles={gap_cycles}", f"+conversions={conversions}"]
     command = (["vvp", "-n", str(target)] if simulator == "icarus" else [str(target)]) + arguments
     try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        result = subprocess.run(command, cwd=work, capture_output=True, text=True)
     finally:
         if written:
             os.unlink(written)
@@ -204,14 +243,17 @@ def run(folder, simulator, params, seed, slot_cycles, gap_cycles, conversions):
     if re.search(r"(?im)^\S*\s*(fatal|error)", output):
         raise ModelError(f"{simulator} run reported an error:\n" + tail(output))
     rows = parse_conversions(result.stdout, conversions)
+    noise_codes = parse_noise(result.stdout, conversions)
     values = check_params(params) if isinstance(params, dict) else read_params(path)
     sources = [name[len("noise_"):] for name in NOISE_SWITCHES if values[name] == 1]
-    return Conversions(rows, sources)
+    return Conversions(rows, sources, noise_codes)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("params", help="parameter file")
+    parser.add_argument("params", nargs="?", help="parameter file")
+    parser.add_argument("--build-only", action="store_true",
+                        help="build both simulators' models into the folder and run nothing")
     parser.add_argument("--simulator", choices=SIMULATORS, default="verilator")
     parser.add_argument("--folder", default=str(ROOT / "build" / "model"))
     parser.add_argument("--seed", type=int, default=1)
@@ -219,6 +261,17 @@ def main(argv=None):
     parser.add_argument("--gap-cycles", type=int, default=64)
     parser.add_argument("--conversions", type=int, default=1)
     arguments = parser.parse_args(argv)
+
+    if arguments.build_only:
+        try:
+            for simulator in SIMULATORS:
+                build(pathlib.Path(arguments.folder) / simulator, simulator)
+        except ModelError as error:
+            print(f"run_model: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if arguments.params is None:
+        parser.error("a parameter file is needed unless --build-only is given")
 
     folder = pathlib.Path(arguments.folder) / arguments.simulator
     try:

@@ -224,7 +224,7 @@ def parse_settling(text):
         match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
         if not match:
             raise ParameterError(f"the timing transient printed no {name}")
-        figures[name] = abs(float(match.group(1))) / 100
+        figures[name] = float(match.group(1)) / 100
     return {"settle_rise": figures["residual_rise_pct"], "settle_fall": figures["residual_fall_pct"]}
 
 

@@ -1,4 +1,5 @@
-"""Ideal first-order incremental delta-sigma quantizer, stand-in for the real-number model."""
+"""Ideal first-order incremental delta-sigma quantizer in Python, the reference that the
+real-number model's cycle order is tested against."""
 
 CIN = 50e-15
 CFB = 25e-15

@@ -234,6 +234,16 @@ def test_noise_sources_give_the_code_variance_they_are_sized_for(verilator, case
     variance = statistics.variance([code for _, _, code in results])
     assert variance == pytest.approx(expected, rel=0.2)
 
+    # the source's own share of each code, before quantization: the code less it stays within
+    # a count or two of the noise-free code
+    source = case.split()[0]
+    shares = [noise[source] for noise in results.noise_codes]
+    assert statistics.variance(shares) == pytest.approx(expected, rel=0.2)
+    quiet, = run_model.run(verilator, "verilator", params(0.0, 0.0), 11, SLOT, GAP, 1)
+    assert max(abs(code - share - quiet[2]) for (_, _, code), share in zip(results, shares)) < 2.5
+    others = [name for name in run_model.SOURCES_OF_NOISE if name != source]
+    assert all(noise[name] == 0.0 for noise in results.noise_codes for name in others)
+
 
 @pytest.mark.parametrize("name, message", [
     ("missing_key.txt", "parameter 'vswing' missing"),
@@ -282,6 +292,17 @@ def test_output_without_every_conversion_fails():
         run_model.parse_conversions("conversion 1 ones1 101 ones2 sixty code 32\n", 1)
     with pytest.raises(run_model.ModelError, match="is not"):
         run_model.parse_conversions("conversion 1 ones1 101 ones2 69 code 31\n", 1)
+
+
+def test_noise_lines_garbled_or_missing_fail():
+    text = "noise 1 frontend 0.5 ota -0.25 ktc 0.125\n"
+    assert run_model.parse_noise(text, 1) == [{"frontend": 0.5, "ota": -0.25, "ktc": 0.125}]
+    with pytest.raises(run_model.ModelError, match="expected 2"):
+        run_model.parse_noise(text, 2)
+    with pytest.raises(run_model.ModelError, match="unparsed"):
+        run_model.parse_noise("noise 1 frontend 0.5 ota half ktc 0.125\n", 1)
+    with pytest.raises(run_model.ModelError, match="not finite"):
+        run_model.parse_noise("noise 1 frontend nan ota 0 ktc 0\n", 1)
 
 
 def test_pattern_outside_the_dem_states_stops_the_run(tmp_path):

@@ -20,9 +20,9 @@ def test_slot_inputs_of_each_phase():
     assert second == pytest.approx([0.005 - 120e-6 * 303.15] * 5, abs=1e-9)
 
 
-def test_codes_rise_with_temperature():
-    # 120 uV/K over 0.3 V at 16000 cycles a phase is 6.4 codes a kelvin
-    cold, hot = trim_bench.code_at(CASES, 0.0), trim_bench.code_at(CASES, 65.0)
+def test_codes_rise_with_temperature(tmp_path):
+    # 120 uV/K over 0.3 V at 16000 cycles a phase is 6.4 codes a kelvin, through the model's quantizer
+    cold, hot = trim_bench.code_at(CASES, 0.0, tmp_path), trim_bench.code_at(CASES, 65.0, tmp_path)
     assert hot - cold == pytest.approx(65 * 6.4, abs=2)
     assert cold == pytest.approx(16000 * 120e-6 * 273.15 / 0.3, abs=2)
 

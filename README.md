@@ -123,7 +123,7 @@ locked corner.
 | layout/ | the bias array's layout, a Magic Tcl script on the kit's device generators |
 | rtl/ | the controller in SystemVerilog |
 | model/ | the real-number model of the analog part, its conversion testbench around the controller and its Python driver |
-| scripts/ | error budget, trim, stand-in quantizer, the benches' measurements and the layout picture |
+| scripts/ | error budget, trim, the model's parameters, a reference quantizer, the benches' measurements and the layout picture |
 | signoff/ | the sign-off configurations of the IP and of the drawn bias array, the locked limits and the open items |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | the design review, the controller, the bias array's layout with its picture, and one note for each design failure met |
