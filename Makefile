@@ -14,7 +14,7 @@ CROSSINGS_CORNERS := slow_cold fast_hot_low slow_cold_bcs fast_cold_wcs typ slow
 # because it ran over 20 CPU minutes at typ alone
 CROSSINGS_BENCHES := startup ota frontend comparator timing
 
-.PHONY: all chain chain_checks model model_build trim_noise sim test pytest signoff pending budget venv lock clean layout layout_png crossings
+.PHONY: all chain chain_checks model model_build trim_noise plots sim test pytest signoff pending budget venv lock clean layout layout_png crossings
 
 all: test
 
@@ -35,6 +35,16 @@ model: layout model_build
 # trim bench's corners (design review R5)
 trim_noise: layout model_build
 	signoff sim $(CONFIG) trim_noise --corner typ,slow_hot,fast_cold --out build/trim_noise
+
+# the datasheet's pictures from a sign-off run's folders, outside CI:
+# make plots RUN="run P" [SPEC=path/to/build/signoff/pixtherm/spec]
+SPEC ?= build/signoff/pixtherm/spec
+PLOT_VENV ?= build/plotvenv
+plots:
+	@test -n "$(RUN)" || { echo "plots: name the run, RUN=\"run X\""; exit 1; }
+	test -x $(PLOT_VENV)/bin/python || python3 -m venv --system-site-packages $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install --quiet matplotlib
+	$(PLOT_VENV)/bin/python scripts/datasheet_plots.py $(SPEC) doc "$(RUN)"
 
 # any bench at one corner while designing: make sim BENCH=ota CORNER=slow_cold
 sim: layout model_build

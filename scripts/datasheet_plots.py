@@ -7,7 +7,6 @@ run in its footnote.
 """
 
 import pathlib
-import re
 import sys
 
 import matplotlib
@@ -19,11 +18,10 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import curvature  # noqa: E402
+from datasheet_data import model_codes, trim_samples  # noqa: E402
 from wrdata import DataError  # noqa: E402
 
 CORNERS = ("typ", "slow_hot", "slow_cold", "fast_cold")
-TRIM_RUN = re.compile(r"^(?P<corner>[a-z_]+)_temp_(?P<temp>-?\d+)_sample_(?P<sample>\d+)$")
-FIGURE = re.compile(r"^error_c\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
 def footnote(figure, label):
@@ -54,24 +52,6 @@ def delta_v(spec, output, label):
     plt.close(figure)
 
 
-def trim_samples(spec):
-    """{(corner, temperature): [error_c of each sample]} from the trim bench's run folders."""
-    samples = {}
-    for run in sorted((spec / "trim").iterdir()):
-        match = TRIM_RUN.match(run.name)
-        if not match:
-            continue
-        text = (run / "command.log").read_text()
-        found = FIGURE.search(text)
-        if not found:
-            raise DataError(f"{run}: no error_c")
-        key = (match.group("corner"), float(match.group("temp")))
-        samples.setdefault(key, []).append(float(found.group(1)))
-    if not samples:
-        raise DataError(f"{spec / 'trim'}: no trim runs")
-    return samples
-
-
 def trim_error(spec, output, label):
     samples = trim_samples(spec)
     figure, axes = plt.subplots(figsize=(5.5, 3.8))
@@ -100,17 +80,12 @@ def trim_error(spec, output, label):
 
 def code_spread(spec, output, label):
     figure, axes = plt.subplots(figsize=(5.5, 3.8))
-    drawn = 0
     for index, corner in enumerate(CORNERS):
-        path = spec / "model" / corner / "codes.txt"
-        if not path.exists():
-            raise DataError(f"{path}: missing")
-        codes = np.array([float(line.split()[1]) for line in path.read_text().split("\n") if line.strip()])
+        codes = model_codes(spec / "model" / corner / "codes.txt")
         offsets = codes - np.round(codes.mean())
         bins = np.arange(offsets.min() - 0.5, offsets.max() + 1.5)
         axes.hist(offsets, bins=bins, histtype="step", color=f"C{index}",
                   label=f"{corner} (mean {codes.mean():.1f})")
-        drawn += 1
     axes.set_xlabel("code less its rounded mean (codes)")
     axes.set_ylabel("conversions")
     axes.set_title("Code of one conversion, 200 seeds (model, noise estimated)", fontsize=10)
