@@ -14,7 +14,7 @@ CROSSINGS_CORNERS := slow_cold fast_hot_low slow_cold_bcs fast_cold_wcs typ slow
 # because it ran over 20 CPU minutes at typ alone
 CROSSINGS_BENCHES := startup ota frontend comparator timing
 
-.PHONY: all chain chain_checks sim test pytest signoff pending budget venv lock clean layout layout_png crossings
+.PHONY: all chain chain_checks sim test pytest signoff pending budget venv lock clean layout layout_png crossings flow flow_power
 
 all: test
 
@@ -31,11 +31,12 @@ chain_checks: layout
 sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the project's test command: measurement tests, then the whole sign-off of the IP and, beside
-# it on two cores, of the drawn bias array, then the open items. The array's sign-off runs at
-# the lowest priority, so that it takes the cores the IP's chain leaves idle at its end instead
-# of delaying the chain's start behind the trim samples
-test: pytest layout
+# the project's test command: measurement tests, the bias array's layout and the controller's
+# flow, then the whole sign-off of the IP and, beside it on two cores, of the drawn bias array,
+# then the open items. The array's sign-off runs at the lowest priority, so that it takes the
+# cores the IP's chain leaves idle at its end instead of delaying the chain's start behind the
+# trim samples
+test: pytest layout flow
 	status=0; \
 	nice -n 19 signoff run signoff/bias_array.toml -j 2 > build/bias_array_signoff.log 2>&1 & array=$$!; \
 	signoff run $(CONFIG) || status=$$?; \
@@ -48,6 +49,15 @@ layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias_array.tcl </dev/null >build/layout/magic.log 2>&1
 	@test -s build/layout/bias_array.gds || { tail -n 20 build/layout/magic.log; echo "layout: magic wrote no GDS"; exit 1; }
+
+# the controller through the kit's stock OpenROAD flow, RTL to the finished database in
+# build/flow, on NUM_CORES cores (2 unless set)
+flow:
+	flow/flow.sh
+
+# outside CI: the routed controller's power at typical over a conversion of ideal modulator bits
+flow_power:
+	python3 flow/power.py build/flow build/flow_power/bits.txt build/flow_power --write-ideal 0.55
 
 # the picture in doc/, from the built GDS; commit layout/ first so that its caption names the commit
 layout_png: layout
@@ -62,7 +72,7 @@ $(VENV)/bin/pytest:
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout flow
 	signoff run $(CONFIG)
 
 pending:
