@@ -15,7 +15,7 @@ export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# floorplan: the power ring wants a core of 100 um or more, 20 um inside the die
+# floorplan: the cells fill 60 % of the core, and the power ring needs 20 um around it
 export DIE_AREA  = 0 0 170 170
 export CORE_AREA = 20 20 150 150
 export PLACE_DENSITY = 0.6
@@ -25,7 +25,7 @@ export IO_CONSTRAINTS = $(flow_dir)/pins.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 50
 
-# decap cells break the kit's rule M1.b
+# fill cells only, since the kit's decap cells have been seen to break its rule M1.b
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
 export OR_SEED = 1
