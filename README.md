@@ -93,7 +93,8 @@ The project needs `signoff`, the sign-off command that judges every row of the s
 this repository. It also needs ngspice 45 with OSDI and XSPICE (d_cosim), Icarus Verilog 13, the IHP
 SG13G2 kit under `$PDK_ROOT`, GNU make, patch and Python 3 with NumPy. The bias array's layout
 needs Magic 8.3 with the kit's Magic files, and its picture KLayout's Python module (the Python
-in `$PYTHON_EXE`).
+in `$PYTHON_EXE`). The controller needs the OpenROAD flow scripts in `$FLOW_HOME` with their
+OpenROAD and Yosys.
 
 ## Use
 
@@ -102,7 +103,7 @@ Two commands do all the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make chain` | the main job: one conversion of the whole chain on transistors at the typical corner, controller co-simulated, printing both phase counts and the code |
-| `make test` | the measurement tests (pytest), the bias array's layout, then the whole sign-off of the IP and of the drawn array, then the open items; `.ci/run` calls it |
+| `make test` | the measurement tests (pytest), the bias array's layout and the controller's flow, then the whole sign-off of the IP and of the drawn array, then the open items; `.ci/run` calls it |
 
 While designing, `make sim BENCH=ota CORNER=slow_cold` runs one bench at one corner, and
 `make budget` prints the error budget from the last sign-off run's logs. `make layout` draws the
@@ -113,6 +114,9 @@ block's shortest bench at the crossings of process, supply, temperature and pass
 CI; doc/crossings.rst has its corners and results. `make chain_checks` runs, also outside CI,
 the gap settling and the modulator offset that the chain's conversion takes as given, at every
 locked corner.
+`make flow` takes the controller through the kit's stock OpenROAD flow into build/flow (CI does
+this before the sign-off), and `make flow_power`, outside CI, gives the routed controller's power
+at typical over a conversion; doc/flow.rst has the flow's settings and figures.
 
 ## Repository
 
@@ -122,7 +126,8 @@ locked corner.
 | bench/ | ngspice decks and command benches of the specification's rows, the board around the top, the photodiode bench model, the folded pixel bank of the chain's transients and the controller's co-simulation wrapper |
 | layout/ | the bias array's layout, a Magic Tcl script on the kit's device generators |
 | rtl/ | the controller in SystemVerilog |
+| flow/ | the controller's OpenROAD flow (configuration, constraints, script), its timing bench and its power from the routed netlist |
 | scripts/ | error budget, trim, stand-in quantizer, the benches' measurements and the layout picture |
 | signoff/ | the sign-off configurations of the IP and of the drawn bias array, the locked limits and the open items |
 | tests/ | pytest tests of the measurement code, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | the design review, the bias array's layout with its picture, and one note for each design failure met |
+| doc/ | the design review, the bias array's layout with its picture, the controller's flow, and one note for each design failure met |
