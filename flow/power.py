@@ -15,7 +15,7 @@ GAP_CYCLES = 16
 SLOTS = 10
 PERIOD_PS = 488281.25
 
-# the specification's conversion: 3200 counted cycles a slot after a 64-cycle gap
+# a full conversion: 3200 counted cycles a slot after a 64-cycle gap
 CONVERSION_SLOT_CYCLES = 3200
 CONVERSION_GAP_CYCLES = 64
 
