@@ -50,13 +50,19 @@ plots:
 sim: layout model_build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the project's test command: measurement tests, the bias array's layout and the controller's
-# flow, then the whole sign-off of the IP and, beside it on two cores, of the drawn bias array,
-# then the open items. The array's sign-off runs at the lowest priority, so that it takes the
-# cores the IP's chain leaves idle at its end instead of delaying the chain's start behind the
-# trim samples
-test: pytest layout flow
+# the project's test command: the controller's flow beside the measurement tests and the bias
+# array's layout, then the whole sign-off of the IP and, beside it on two cores, of the drawn
+# bias array, then the open items. The array's sign-off runs at the lowest priority, so that it
+# takes the cores the IP's chain leaves idle at its end instead of delaying the chain's start
+# behind the trim samples
+test:
+	mkdir -p build
 	status=0; \
+	$(MAKE) --no-print-directory flow > build/flow.log 2>&1 & flow=$$!; \
+	$(MAKE) --no-print-directory pytest layout || status=$$?; \
+	wait $$flow || { status=1; tail -n 40 build/flow.log; }; \
+	grep "^flow: finished" build/flow.log || true; \
+	[ $$status = 0 ] || exit $$status; \
 	nice -n 19 signoff run signoff/bias_array.toml -j 2 > build/bias_array_signoff.log 2>&1 & array=$$!; \
 	signoff run $(CONFIG) || status=$$?; \
 	wait $$array || status=$$?; cat build/bias_array_signoff.log; \

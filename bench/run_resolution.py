@@ -126,6 +126,10 @@ def main(arguments):
     if sensitivity <= 0:
         raise BenchError(f"the code does not rise with temperature ({side_codes})")
 
+    # the OTA's finite gain, offset and unsettled steps against an ideal OTA, noise off
+    ideal = dict(quiet(params), ota_gain=1e12, ota_offset_v=0.0, settle_rise=0.0, settle_fall=0.0)
+    ota_shift = convert(folder, quiet(params))[0][2] - convert(folder, ideal)[0][2]
+
     seeds = range(1, SEEDS + 1)
     everything, shares = codes(folder, "verilator", params, seeds)
     cross, _ = codes(folder, "icarus", params, seeds[:CROSS_CHECK_SEEDS])
@@ -143,6 +147,7 @@ def main(arguments):
     for source in SOURCES:
         print(f"share_{source}_est_c = {rms(shares[source]) / sensitivity:.4f}")
     print(f"share_quantization_c = {quantization / sensitivity:.4f}")
+    print(f"ota_shift_c = {ota_shift / sensitivity:.4f}")
     print(f"resolution_c = {rms(everything) / sensitivity:.4f}")
     return 0
 

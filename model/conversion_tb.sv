@@ -46,6 +46,35 @@ module conversion_tb;
         .bitstream(bitstream)
     );
 
+    // with +bits=PATH, the first conversion's bitstream one line a cycle, from the falling edge
+    // that takes start to four cycles after done, for the routed controller's power run
+    string  bits_path;
+    integer bits_file = 0;
+    bit     recording = 1'b0;
+    int     after_done = -1;
+
+    initial
+        if ($value$plusargs("bits=%s", bits_path)) begin
+            bits_file = $fopen(bits_path, "w");
+            if (bits_file == 0) $fatal(1, "conversion_tb: cannot write %s", bits_path);
+        end
+
+    always @(negedge clk)
+        if (bits_file != 0 && start === 1'b1 && after_done < 0)
+            recording = 1'b1;
+
+    always @(posedge clk)
+        if (recording) begin
+            $fdisplay(bits_file, "%0d", bitstream);
+            if (after_done >= 0) after_done++;
+            if (done === 1'b1 && after_done < 0) after_done = 0;
+            if (after_done == 4) begin
+                recording = 1'b0;
+                $fclose(bits_file);
+                bits_file = 0;
+            end
+        end
+
     // 2.048 MHz in simulated time only; the model takes its time base from clock_hz
     always #244.140625 clk = ~clk;
 

@@ -202,12 +202,12 @@ def parse_noise(text, conversions):
     return shares
 
 
-def run(folder, simulator, params, seed, slot_cycles, gap_cycles, conversions, work=None):
+def run(folder, simulator, params, seed, slot_cycles, gap_cycles, conversions, work=None, bits=None):
     """Run conversions back to back; returns Conversions of (ones1, ones2, code).
 
     params is a dict of every key or the path of a parameter file. The executable must have
     been built into folder by build(). The run and its parameter file are in work, by default
-    folder.
+    folder. With bits, the first conversion's bitstream is written there, one bit a cycle.
     """
     folder = pathlib.Path(folder).resolve()
     work = pathlib.Path(work).resolve() if work is not None else folder
@@ -231,6 +231,8 @@ def run(folder, simulator, params, seed, slot_cycles, gap_cycles, conversions, w
 
     arguments = [f"+params={path}", f"+seed={seed}", f"+slot_cycles={slot_cycles}",
                  f"+gap_cycles={gap_cycles}", f"+conversions={conversions}"]
+    if bits is not None:
+        arguments.append(f"+bits={pathlib.Path(bits).resolve()}")
     command = (["vvp", "-n", str(target)] if simulator == "icarus" else [str(target)]) + arguments
     try:
         result = subprocess.run(command, cwd=work, capture_output=True, text=True)
