@@ -50,22 +50,23 @@ plots:
 sim: layout model_build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the project's test command: the controller's flow beside the measurement tests and the bias
-# array's layout, then the whole sign-off of the IP and, beside it on two cores, of the drawn
-# bias array, then the open items. The array's sign-off runs at the lowest priority, so that it
-# takes the cores the IP's chain leaves idle at its end instead of delaying the chain's start
-# behind the trim samples
-test:
-	mkdir -p build
+# the project's test command: the bias array's layout and the model's builds, then beside one
+# another the measurement tests, the controller's flow, the whole sign-off of the IP and that of
+# the drawn bias array, then the open items. The flow holds build/flow.lock until it ends, and
+# the sign-off's flow and power benches wait for it there. The array's sign-off runs at the
+# lowest priority, so that it takes the cores the IP's chain leaves idle at its end instead of
+# delaying the chain's start behind the trim samples
+test: venv layout model_build
 	status=0; \
-	$(MAKE) --no-print-directory flow > build/flow.log 2>&1 & flow=$$!; \
-	$(MAKE) --no-print-directory pytest layout || status=$$?; \
-	wait $$flow || { status=1; tail -n 40 build/flow.log; }; \
-	grep "^flow: finished" build/flow.log || true; \
-	[ $$status = 0 ] || exit $$status; \
+	exec 9> build/flow.lock; flock -x 9; \
+	{ $(MAKE) --no-print-directory flow > build/flow.log 2>&1; echo $$? > build/flow.status; } & flow=$$!; \
+	exec 9>&-; \
+	$(MAKE) --no-print-directory pytest > build/pytest.log 2>&1 & tests=$$!; \
 	nice -n 19 signoff run signoff/bias_array.toml -j 2 > build/bias_array_signoff.log 2>&1 & array=$$!; \
 	signoff run $(CONFIG) || status=$$?; \
 	wait $$array || status=$$?; cat build/bias_array_signoff.log; \
+	wait $$tests || status=$$?; tail -n 3 build/pytest.log; \
+	wait $$flow; grep "^flow: finished" build/flow.log || { status=1; tail -n 40 build/flow.log; }; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # the bias array's GDS, drawn by Magic from the kit's device generators
@@ -90,8 +91,14 @@ layout_png: layout
 
 venv: $(VENV)/bin/pytest
 
-# both simulators' builds of the real-number model around the controller, which the benches run
-model_build:
+# both simulators' builds of the real-number model around the controller, which the benches run;
+# rebuilt only when a source changes, because a rebuild removes the builds that running benches use
+MODEL_SOURCES := rtl/controller.sv model/pixtherm_model.sv model/conversion_tb.sv model/run_model.py
+MODEL_BUILT := build/model/verilator/verilator/conversion_tb build/model/icarus/conversion_tb.vvp
+
+model_build: $(MODEL_BUILT)
+
+$(MODEL_BUILT) &: $(MODEL_SOURCES)
 	python3 model/run_model.py --build-only
 
 $(VENV)/bin/pytest:

@@ -2,6 +2,10 @@
 """Model bench: the real-number model on this corner's block simulations, full 16 ms
 conversions over seeds, and the temperature noise of one conversion.
 
+Among the block simulations is the clock path's transient of bench/run_timing.py, whose
+residuals by sign at the end of phi2 the model carries; its timing figures are printed here as
+well, for the project's own rows of the strobe, the bit and the settling.
+
 The noise in the model is sized from .noise of the front end and of the OTA, so every noise
 figure printed here is an estimate. 200 seeds put the standard error of an rms figure at
 1/sqrt(2 * 199), 5 %, or 0.007 C at the 0.15 C limit. Each source's share is the rms of its own
@@ -51,9 +55,10 @@ def convert(folder, params, seed=1, simulator="verilator", conversions=1):
                          conversions, work=folder)
 
 
-def codes(folder, simulator, params, seeds):
+def codes(folder, simulator, params, seeds, workers=2):
     """Each seed's code and each source's share of it (an estimate), one conversion a seed."""
-    results = [convert(folder, params, seed, simulator) for seed in seeds]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        results = list(pool.map(lambda seed: convert(folder, params, seed, simulator), seeds))
     shares = {source: np.array([result.noise_codes[0][source] for result in results]) for source in SOURCES}
     return np.array([result[0][2] for result in results], dtype=float), shares
 
@@ -69,13 +74,15 @@ def quantization_spread(folder, params, count=SEEDS):
     step = params["vref"] / (5 * SLOT_CYCLES)
     first = np.arange(count) / count * step
     second = (37 * np.arange(count) % count) / count * step
-    results = []
-    for shift1, shift2 in zip(first, second):
+    def shifted(shifts):
         moved = dict(params)
         for state in range(1, 6):
-            moved[f"col_{state}"] = params[f"col_{state}"] + shift1
-            moved[f"col_{state + 5}"] = params[f"col_{state + 5}"] + shift2
-        results.append(convert(folder, quiet(moved))[0][2])
+            moved[f"col_{state}"] = params[f"col_{state}"] + shifts[0]
+            moved[f"col_{state + 5}"] = params[f"col_{state + 5}"] + shifts[1]
+        return convert(folder, quiet(moved))[0][2]
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(shifted, zip(first, second)))
     plane = np.column_stack([np.ones(count), first, second])
     coefficients, *_ = np.linalg.lstsq(plane, np.array(results, dtype=float), rcond=None)
     return rms(np.array(results) - plane @ coefficients)
@@ -130,15 +137,20 @@ def main(arguments):
     ideal = dict(quiet(params), ota_gain=1e12, ota_offset_v=0.0, settle_rise=0.0, settle_fall=0.0)
     ota_shift = convert(folder, quiet(params))[0][2] - convert(folder, ideal)[0][2]
 
+    # Icarus's slow cross-check beside Verilator's seeds
     seeds = range(1, SEEDS + 1)
-    everything, shares = codes(folder, "verilator", params, seeds)
-    cross, _ = codes(folder, "icarus", params, seeds[:CROSS_CHECK_SEEDS])
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        crossed = pool.submit(codes, folder, "icarus", params, seeds[:CROSS_CHECK_SEEDS], 1)
+        everything, shares = codes(folder, "verilator", params, seeds)
+        cross, _ = crossed.result()
     if not np.array_equal(cross, everything[:CROSS_CHECK_SEEDS]):
         raise BenchError(f"Icarus gave codes {cross.tolist()} where Verilator gave "
                          f"{everything[:CROSS_CHECK_SEEDS].tolist()}")
     quantization = quantization_spread(folder, params)
     (folder / "codes.txt").write_text("".join(f"{seed} {code:.0f}\n" for seed, code in zip(seeds, everything)))
 
+    for line in model_params.timing_figures(folder):
+        print(line)
     print(f"seeds = {SEEDS}")
     print(f"sensitivity_codes_per_k = {sensitivity:.4f}")
     print(f"code_mean = {np.mean(everything):.3f}")

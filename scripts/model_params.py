@@ -218,6 +218,15 @@ def settling(folder):
     return parse_settling(result.stdout)
 
 
+def timing_figures(folder):
+    """The 'name = value' lines that settling()'s run of the timing transient printed."""
+    text = (pathlib.Path(folder).resolve() / "model_timing" / "timing.out").read_text()
+    lines = [line for line in text.splitlines() if re.match(r"^\w+ = [-+0-9.eE]+$", line.strip())]
+    if not any(line.startswith("residual_pct") for line in lines):
+        raise ParameterError("the timing transient printed no residual")
+    return lines
+
+
 def parse_settling(text):
     figures = {}
     for name in ("residual_rise_pct", "residual_fall_pct"):
