@@ -2,10 +2,6 @@
 """Model bench: the real-number model on this corner's block simulations, full 16 ms
 conversions over seeds, and the temperature noise of one conversion.
 
-Among the block simulations is the clock path's transient of bench/run_timing.py, whose
-residuals by sign at the end of phi2 the model carries; its timing figures are printed here as
-well, for the project's own rows of the strobe, the bit and the settling.
-
 The noise in the model is sized from .noise of the front end and of the OTA, so every noise
 figure printed here is an estimate. 200 seeds put the standard error of an rms figure at
 1/sqrt(2 * 199), 5 %, or 0.007 C at the 0.15 C limit. Each source's share is the rms of its own
@@ -89,18 +85,21 @@ def quantization_spread(folder, params, count=SEEDS):
 
 
 def parameters(folder, temperature, with_sides=True):
-    """This corner's parameters and, with_sides, the front end's at STEP_K either side; the
-    long timing transient runs beside the short block runs."""
+    """This corner's parameters and, with_sides, the front end's at STEP_K either side, the
+    block runs two at a time."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
     ngspice_run.write_spiceinit(folder)
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settled = pool.submit(model_params.settling, folder)
+        settled = pool.submit(model_params.settling, folder, header, netlist, vdd)
+        amplifier = pool.submit(model_params.ota, folder, header, netlist, vdd)
+        front = pool.submit(model_params.frontend, folder, header, netlist)
+        sides = [pool.submit(model_params.frontend, folder, header, netlist, temperature + sign * STEP_K, False,
+                             f"_{name}") for sign, name in ((-1, "cold"), (1, "hot"))] if with_sides else []
         params = model_params.constants(temperature)
-        params.update(model_params.frontend(folder, header, netlist))
-        params.update(model_params.ota(folder, header, netlist, float(os.environ["SIGNOFF_VDD"])))
-        sides = [model_params.frontend(folder, header, netlist, temperature + sign * STEP_K, False, f"_{name}")
-                 for sign, name in ((-1, "cold"), (1, "hot"))] if with_sides else []
-        params.update(settled.result())
+        for part in (front, amplifier, settled):
+            params.update(part.result())
+        sides = [side.result() for side in sides]
     run_model.write_params(folder / "model_params.txt", params)
     return params, sides
 
@@ -149,8 +148,6 @@ def main(arguments):
     quantization = quantization_spread(folder, params)
     (folder / "codes.txt").write_text("".join(f"{seed} {code:.0f}\n" for seed, code in zip(seeds, everything)))
 
-    for line in model_params.timing_figures(folder):
-        print(line)
     print(f"seeds = {SEEDS}")
     print(f"sensitivity_codes_per_k = {sensitivity:.4f}")
     print(f"code_mean = {np.mean(everything):.3f}")

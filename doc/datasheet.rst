@@ -167,7 +167,95 @@ at each point carries that conversion's noise into every later reading (design r
 Characteristics
 ---------------
 
-@@CHARACTERISTICS@@
+Each row of the specification, with the sign-off's limit, the figure of run P and its source.
+Rows marked project are the design's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 38 22
+
+   * - row
+     - limit
+     - figure
+     - source
+   * - curvature, front-end delta-V from a straight line over -20 to 85 C, before trim
+     - +-0.8 C (stretch +-0.3 C)
+     - -0.033 to +0.065 C; slope 116.8 uV/K, delta-V 34.16 mV at 27 C
+     - schematic front end, extracted array, typ
+   * - trim_error, 3 sigma after the two-point trim, DC front end, model quantizer
+     - +-1.5 C (stretch +-1.0 C)
+     - -0.38 to +0.48 C, worst fast_cold at 85 C; 30 samples at -20, 30 and 85 C
+     - schematic front end, extracted array, typ, slow_hot, fast_cold
+   * - ratio_error, DEM-averaged 4:1 ratio at 3 sigma
+     - +-0.2 %
+     - -0.010 to +0.021 %
+     - extracted array, typ, 30 samples
+   * - ota_phase_margin, least of phi2, phi1 and reset
+     - at least 60 deg
+     - 64.8 deg (fast_cold, reset); DC gain 96.0 to 100.5 dB
+     - schematic, every corner
+   * - bias_startup
+     - at most 100 us
+     - 17.1 us (slow_cold, from the dead state)
+     - schematic, every corner
+   * - count_error_typ, each phase against the DC prediction, 32-cycle slots
+     - +-4 counts
+     - +0.04 and +1.44
+     - extracted array and schematic, typ
+   * - count_error, every corner
+     - +-4 counts
+     - -0.18 to +1.95
+     - extracted array and schematic, every corner
+   * - model_agreement, model less transistors, each phase
+     - +-3 counts
+     - -1 to +1
+     - model and transistors, every corner
+   * - resolution, one 16 ms conversion
+     - at most 0.15 C rms (goal 0.10)
+     - 0.114 to 0.140 C
+     - model, noise estimated from .noise, every corner
+   * - power at typical
+     - at most 160 uW (goal 40)
+     - 53.5 uW: analog 38.5, controller 15.0
+     - extracted array and schematic; routed controller
+   * - logic_bench, failed checks of the controller's testbench
+     - 0
+     - 0
+     - controller RTL around the model
+   * - logic_reset, unknown outputs after reset
+     - 0
+     - 0
+     - controller RTL, Icarus
+   * - setup_slack, routed controller, slow and fast, 5 % derate
+     - at least 0 ns
+     - 2.785 ns
+     - routed controller
+   * - hold_slack, routed controller, slow and fast, 5 % derate
+     - at least 0 ns
+     - 0.120 ns
+     - routed controller
+   * - route_violations, routing and antenna
+     - 0
+     - 0
+     - routed controller
+   * - strobe after phi2 falls (project)
+     - at least 1 ns
+     - 1.31 ns (fast_cold)
+     - schematic, every corner
+   * - bit settled before phi1e rises (project)
+     - at least 1 ns
+     - 3.55 ns (fast_cold)
+     - schematic, every corner
+   * - virtual ground left when phi2e opens, each sign (project)
+     - +-0.5 %
+     - 0.104 % (slow_hot)
+     - schematic, every corner
+
+The power at typical is the analog supply's average over a conversion, from transients in the
+I, 4I and gap states weighted by 3200 and 64 cycles (38.5 uW), plus the routed controller's
+(15.0 uW: 15.01 uW in slots, 14.56 uW in gaps). The controller's switching comes from a
+gate-level run of its routed netlist on the model's bitstream at typical, with the parasitics
+of the flow, and OpenSTA's report_power at the typical library.
 
 Error budget
 ------------
@@ -176,7 +264,46 @@ The trimmed error is budgeted at -20 and 85 C after the two-point trim, which mu
 independent error by 1.68 there and a best-line curvature by 1.23. Random shares add by
 root-sum-square.
 
-@@BUDGET@@
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 44 18
+
+   * - share
+     - allowance
+     - measured
+     - source
+   * - curvature
+     - 0.37 C
+     - -0.033 to +0.065 C from the best line before trim, 0.08 C after the trim's 1.23
+     - schematic front end, typ
+   * - OTA gain and settling
+     - 0.2 C
+     - the model's code moves by 0 to 1 code (0.16 C) between the OTA as simulated (DC gain
+       96 dB or more, residual at the end of phi2 0.104 % or less) and an ideal one, a shift that
+       is nearly the same at both trim points
+     - model, every corner
+   * - pixel and replica mismatch
+     - 0.7 C
+     - within the trimmed error of the row below, which holds every share at DC
+     - schematic front end, 30 samples
+   * - DEM residual of the ratio
+     - 0.1 C
+     - ratio error 0.021 % at 3 sigma, a gain error of 0.015 % of delta-V, which the two-point
+       trim removes
+     - extracted array, 30 samples
+   * - quantization
+     - 0.32 C at 3 sigma
+     - 0.29 to 0.41 codes rms a conversion (0.046 to 0.067 C), 0.23 to 0.34 C at 3 sigma after
+       the trim's 1.68
+     - model, every corner
+   * - total at DC
+     - 1.35 C
+     - trimmed error -0.38 to +0.48 C (mean +- 3 sigma)
+     - trim bench
+
+The trim itself, from 16 averaged conversions at each trim point, adds the noise of those
+conversions to every reading; run S (``make trim_noise``) gives it in the table of the next
+section.
 
 Resolution
 ----------
@@ -190,7 +317,58 @@ each source's own input-referred noise summed over the counted cycles with every
 rms over the seeds is that source's share. The quantization's share is the code's rms about a
 plane over inputs spread across one count of each phase, without noise.
 
-@@RESOLUTION@@
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 16
+
+   * - share (C rms)
+     - allowance
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - quantization
+     - 0.064
+     - 0.066
+     - 0.046
+     - 0.067
+     - 0.059
+   * - kT/C of Cin and Cfb
+     - 0.047
+     - 0.051
+     - 0.055
+     - 0.047
+     - 0.046
+   * - OTA, thermal and flicker
+     - 0.04
+     - 0.070
+     - 0.083
+     - 0.065
+     - 0.059
+   * - front end, COL less REP (followers, unit sinks, white)
+     - 0.079
+     - 0.065
+     - 0.072
+     - 0.061
+     - 0.057
+   * - resolution_c, the codes' rms
+     - 0.12 (limit 0.15)
+     - 0.129
+     - 0.140
+     - 0.116
+     - 0.114
+
+The front end's allowance is the root-sum-square of the plan's column followers (0.06 C), replica
+followers (0.03 C), unit sinks (0.03 C) and white noise (0.02 C). The OTA's share is over its
+0.04 C allowance at every corner: its input pair has 100 um2 a device, half the area that
+allowance assumed, because a larger pair cost phase margin in reset. The resolution still meets
+the specification's limit at every corner, and misses the 0.10 C goal. Each corner's sensitivity
+(6.15 to 6.25 codes/K) comes from the model's noise-free codes 10 K either side of the corner.
+
+Trim from noisy conversions
+---------------------------
+
+@@TRIMNOISE@@
 
 .. figure:: code_spread.png
 

@@ -24,8 +24,11 @@ not built yet, the row says so and the part stands in the open items of the sign
      - Column followers are 2.0/1.0 um and replica followers 4.0/2.0 um (the same W/L with four
        times the area). Unit sink mirrors are 4/20 um.
      - The frontend bench prints the COL, REP and COL-REP noise densities at 1, 10 and 100 Hz from
-       .noise, labelled estimates. The resolution row needs the real-number model, which is not
-       built yet.
+       .noise, labelled estimates. The model bench sizes the model's 1/f generators from .noise of
+       the front end and of the OTA at each corner and prints each source's share: 0.114 to
+       0.140 C rms in all (row resolution, run R of the README's results), the front end 0.057
+       to 0.072 C and the OTA 0.059 to 0.083 C. The planted fault with the OTA's input pair at a
+       tenth of its area reads 0.214 to 0.283 C and fails the row.
    * - R2
      - With 160 counted cycles a count is 1.875 mV. Switched-capacitor loading (up to 1.8 counts),
        quantization (1 count) and one uncompensated switch's injection (2.4 counts) together pass
@@ -37,10 +40,12 @@ not built yet, the row says so and the part stands in the open items of the sign
        slot with the input plate on REP in both phases.
      - chain bench, count_error_typ and count_error at every corner. The first whole run at
        typ counted 6 short in phase 1, a modulator offset of about -10 mV (failure note
-       'Modulator offset of about -10 mV in the chain'). In run N of the README's results the
+       'Modulator offset of about -10 mV in the chain'). In run R of the README's results the
        counts lie within -0.18 to +1.95 of the prediction, the larger in phase 2, where the
        switched input capacitor's load is the larger; the offset reads -0.04 to +0.71 mV at the
-       locked corners (run O).
+       locked corners (run O). The real-number model carries the load from each line's source
+       resistance and the OTA's offset from block simulations, and counts within one of the
+       transistors (row model_agreement).
    * - R3
      - A trim at 0 and 65 C multiplies an independent error by 1.68 at -20 and 85 C and turns
        +-0.3 C of curvature into 0.37 C, so the plan's linear sum reached 1.79 C.
@@ -61,8 +66,8 @@ not built yet, the row says so and the part stands in the open items of the sign
        3 sigma at -20 C.
      - moderate
      - The trim averages 16 conversions at each trim point.
-     - The DC trim bench has no noise. The averaged trim over seeds needs the real-number model,
-       which is not built yet.
+     - The DC trim bench has no noise. `make trim_noise` trims the model from single and from
+       16-averaged conversions over 200 seeds at -20, 30 and 85 C (run S of the datasheet).
    * - R6
      - With gap_cycles = 0 int_reset never asserts, and each phase starts from the last one's
        residue.
@@ -111,7 +116,8 @@ not built yet, the row says so and the part stands in the open items of the sign
        integrated nor counted.
      - chain bench (its count error would show a stale or lost bit). The real-number model
        follows the same order, and its test matches both phase counts of the ideal quantizer
-       exactly with a different input in each slot.
+       exactly with a different input in each slot. Row model_agreement holds the model to the
+       transistors' counts: -1 to +1 at the four corners (run R).
    * - R11
      - The start-up row timed the first crossing of half the nominal current, with one ramp. A
        bias kicked past half current by a fast ramp that then decays to the zero-current state
@@ -184,15 +190,16 @@ not built yet, the row says so and the part stands in the open items of the sign
        stopped run is still cut at the last quarter period before a falling edge and gone on
        with. The trim bench takes only the operating points it needs, and the power and timing
        benches run shorter (failure note 'Run time of the chain').
-     - CI's wall time in the README: 26.3 minutes in run N. The row chain_cpu stays in the open
-       items until the conversion takes at most 15 CPU minutes at every corner.
+     - CI's wall time in the README (run R). The row chain_cpu stays in the open items until the
+       conversion takes at most 15 CPU minutes at every corner.
    * - R17
      - The datasheet and the crossings were parts of the specification not built and not listed
        in the open items.
      - moderate
-     - signoff/pending lists the datasheet until it exists. The crossings are run by `make
-       crossings` and recorded in doc/crossings.rst.
-     - signoff/pending, printed by CI.
+     - doc/datasheet.rst. The crossings are run by `make crossings` and recorded in
+       doc/crossings.rst.
+     - The datasheet, with each row's figure and run and the budget's shares beside their
+       measured figures.
    * - R18
      - The loop crossed over at 2.4 to 3.0 MHz in phi2, so the virtual ground was still 0.9 mV
        off vcm when phi2 ended, 2.3 to 2.9 % of the step by sign at typ.
@@ -201,4 +208,6 @@ not built yet, the row says so and the part stands in the open items of the sign
        the loop crosses over at 4.6 to 6.4 MHz in phi2 and keeps 64.7 deg or more in reset
        (failure note 'Virtual ground not settled at the end of phi2').
      - timing bench at every corner, row phi2_settling of the project's own configuration (within
-       +-0.5 %): -0.002 to 0.104 % (run N of the README's results).
+       +-0.5 %): -0.002 to 0.104 % (run R of the README's results). The real-number model carries
+       the residual of each sign from a transient of the integrator alone at the same corner,
+       read as the timing bench reads it (0.002 to 0.03 % at typ).

@@ -10,7 +10,6 @@ import os
 import pathlib
 import re
 import shutil
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -20,6 +19,7 @@ import numpy as np  # noqa: E402
 
 import loop_gain  # noqa: E402
 import ngspice_run  # noqa: E402
+import timing  # noqa: E402
 from wrdata import DataError, column, read_table  # noqa: E402
 
 CLOCK_HZ = 2.048e6
@@ -204,37 +204,101 @@ def ota(folder, header, netlist, vdd):
             "ota_noise_bw_hz": math.pi / 2 * figures["ugf_phi2_mhz"] * 1e6}
 
 
-def settling(folder):
-    """Residual of each sign when phi2 ends, from the timing bench's transient of the whole top,
-    run in a folder of its own."""
-    work = pathlib.Path(folder).resolve() / "model_timing"
-    work.mkdir(exist_ok=True)
-    environment = dict(os.environ, SIGNOFF_DIR=str(work))
-    result = subprocess.run([sys.executable, str(ROOT / "bench/run_timing.py")], cwd=ROOT,
-                            env=environment, capture_output=True, text=True)
-    (work / "timing.out").write_text(result.stdout + result.stderr)
-    if result.returncode:
-        raise ParameterError(f"the timing transient failed; see {work / 'timing.out'}")
-    return parse_settling(result.stdout)
+# phase edges of one cycle from the phi1e fall that ends phi1, as the phase generator gives them
+# at typ (ns): the early copies switch 0.25 ns ahead of the late ones
+PHASE_EDGES = {"phi1e": (0.0, 253.2), "phi1": (0.25, 253.45),
+               "phi2e": (7.7, 244.65), "phi2": (7.95, 244.9)}
+PERIOD_NS = 488.28125
+EDGE_NS = 1.0
+RESET_CYCLES = 2
+SETTLE_CYCLES = 10
 
 
-def timing_figures(folder):
-    """The 'name = value' lines that settling()'s run of the timing transient printed."""
-    text = (pathlib.Path(folder).resolve() / "model_timing" / "timing.out").read_text()
-    lines = [line for line in text.splitlines() if re.match(r"^\w+ = [-+0-9.eE]+$", line.strip())]
-    if not any(line.startswith("residual_pct") for line in lines):
-        raise ParameterError("the timing transient printed no residual")
-    return lines
+def phase_pwl(name, vdd, inverted=False):
+    """PWL of a phase signal: on through the reset cycles for phi1, off for phi2, then each
+    cycle's edges; inverted gives its complement."""
+    fall, rise = PHASE_EDGES[name] if name.startswith("phi1") else PHASE_EDGES[name][::-1]
+    high, low = (0.0, vdd) if inverted else (vdd, 0.0)
+    first = name.startswith("phi1")
+    points = [(0.0, high if first else low)]
+    for cycle in range(RESET_CYCLES, SETTLE_CYCLES):
+        begin = cycle * PERIOD_NS
+        if first:
+            points += [(begin + fall, high), (begin + fall + EDGE_NS, low),
+                       (begin + rise, low), (begin + rise + EDGE_NS, high)]
+        else:
+            points += [(begin + rise, low), (begin + rise + EDGE_NS, high),
+                       (begin + fall, high), (begin + fall + EDGE_NS, low)]
+    return "pwl(" + " ".join(f"{time:.3f}n {level:.4g}" for time, level in points) + ")"
 
 
-def parse_settling(text):
+def settling_deck(header, netlist, vdd):
+    """The integrator (OTA and switch network) on its own bias block, lines at one level, the
+    reference plate moved by vref in alternate directions each phi2, and the switches driven
+    with the phase generator's edges; the integrator is reset for the first two cycles."""
+    # the reference plate turns over in the non-overlap window before each phi2
+    reference = [(0.0, 0.0)]
+    for cycle in range(RESET_CYCLES, SETTLE_CYCLES):
+        turn = cycle * PERIOD_NS + 4.0
+        level = 0.3 if cycle % 2 == 0 else 0.0
+        reference += [(turn, 0.3 - level), (turn + EDGE_NS, level)]
+    release = RESET_CYCLES * PERIOD_NS - 4.0
+    lines = ["integrator settling for the model's parameters",
+             f".include {header}", f".include {netlist}", _include("spice/integrator.sp"),
+             "vdda vdda 0 {vdd}",
+             "xbias vbn vbc iota vcm vrst vdda 0 bias",
+             "cwi iota 0 10f",
+             "cwv vcm 0 20f",
+             "* column and replica at one level through a follower's resistance and the reservoir",
+             "vfront front 0 1.0",
+             "rcol front col 500k", "ccol col 0 3p",
+             "rrep front rep 500k", "crep rep 0 3p",
+             "vref fbs 0 pwl(" + " ".join(f"{time:.3f}n {level:.4g}" for time, level in reference) + ")",
+             "rfb fbs fbp 2k",
+             "* comparator input and wire",
+             "cout out 0 25f",
+             f"vrstint rstint 0 pwl(0 {vdd:.4g} {release:.3f}n {vdd:.4g} {release + EDGE_NS:.3f}n 0)",
+             f"vrstintb rstintb 0 pwl(0 0 {release:.3f}n 0 {release + EDGE_NS:.3f}n {vdd:.4g})"]
+    for name in PHASE_EDGES:
+        lines.append(f"v{name} {name} 0 {phase_pwl(name, vdd)}")
+        lines.append(f"v{name}b {name}b 0 {phase_pwl(name, vdd, inverted=True)}")
+    lines += ["xint col rep fbp vcm out phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb rstint rstintb iota "
+              "vdda 0 integrator",
+              ".options method=gear reltol=1e-4",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              f"tran 0.5n {SETTLE_CYCLES * PERIOD_NS:.3f}n 0 2n",
+              "wrdata model_settling.txt v(xint.vg) v(vcm) v(out) v(phi2e) v(phi1e)",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def settling(folder, header, netlist, vdd):
+    """Residual of each sign when phi2e opens, from the integrator's own transient: the worst
+    over the cycles after the first two, as the timing bench reads it on the whole top."""
+    folder = pathlib.Path(folder)
+    ngspice_run.run(folder, "model_settling", settling_deck(header, netlist, vdd))
+    return settling_from(folder / "model_settling.txt", vdd)
+
+
+def settling_from(path, vdd):
+    table = read_table(path)
+    time = column(table, "time", path)
+    level = vdd / 2
+    phi2e = column(table, "v(phi2e)", path)
+    rises = timing.crossings(time, phi2e, level, rising=True)
+    falls = timing.crossings(time, phi2e, level, rising=False)
+    phi1e_falls = timing.crossings(time, column(table, "v(phi1e)", path), level, rising=False)
+    if rises.size <= timing.SKIPPED_CYCLES + 2:
+        raise ParameterError(f"{path}: phi2e rose {rises.size} times")
+    steps = timing.residuals(time, column(table, "v(xint.vg)", path), column(table, "v(vcm)", path),
+                             column(table, "v(out)", path), rises[timing.SKIPPED_CYCLES:], falls, phi1e_falls)
     figures = {}
-    for name in ("residual_rise_pct", "residual_fall_pct"):
-        match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
-        if not match:
-            raise ParameterError(f"the timing transient printed no {name}")
-        figures[name] = float(match.group(1)) / 100
-    return {"settle_rise": figures["residual_rise_pct"], "settle_fall": figures["residual_fall_pct"]}
+    for name, sign in (("settle_rise", 1), ("settle_fall", -1)):
+        worst = timing.worst_by_sign(steps, sign)
+        if worst is None:
+            raise ParameterError(f"{path}: no step of the virtual ground to the {name[7:]}")
+        figures[name] = worst
+    return figures
 
 
 def constants(temperature_c):
@@ -254,5 +318,5 @@ def corner_params(folder):
     params = constants(float(os.environ["SIGNOFF_TEMP"]))
     params.update(frontend(folder, header, netlist))
     params.update(ota(folder, header, netlist, vdd))
-    params.update(settling(folder))
+    params.update(settling(folder, header, netlist, vdd))
     return params

@@ -30,61 +30,76 @@ sg13g2_stdcell at 1.2 V (1.08 to 1.32 V), at 2.048 MHz with a 300 mV reference f
 
 ## Results
 
-Every figure below comes from run N, `bash .ci/run` (the measurement tests, the bias array's
-layout, then `signoff run` on signoff/pixtherm.toml and, beside it, on signoff/bias_array.toml)
-in a fresh clone of commit d2b1e29 with an empty HOME, on 2026-12-21, unless the row names
-run O. Its verdicts were SIGNOFF OPEN for the IP, with every locked row that a bench measures
-met and the rest in signoff/pending, and SIGNOFF PASS for the drawn bias array. The bias array
-is simulated as extracted from its layout in every bench that holds it; every other block is a
-schematic with the kit's junction areas and estimated wire loads. The real-number model
-(model/) was not part of these runs. Only `SIGNOFF PASS` from `signoff run` signs the IP off.
+Every figure below comes from run Q, `bash .ci/run` in a fresh clone of commit @@COMMIT@@ with an
+empty HOME, on 2026-12-21, unless the row names another run. It runs `make test`: the bias
+array's layout and the model's builds, then side by side the measurement tests, the
+controller's OpenROAD flow and `signoff run` on signoff/pixtherm.toml and on
+signoff/bias_array.toml. Its verdicts were SIGNOFF PASS for the IP, with every locked row met and
+every planted fault caught, and SIGNOFF PASS for the drawn bias array. The bias array is
+simulated as extracted from its layout in every bench that holds it; every other analog block is
+a schematic with the kit's junction areas and estimated wire loads. The model rows run the
+real-number model on parameters from block simulations of the same corner in the same run.
+Only `SIGNOFF PASS` from `signoff run` signs the IP off. doc/datasheet.rst sets these figures
+out for the IP's users, with the error budget beside them.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| curvature | within +-0.8 C (stretch +-0.3 C) | -0.033 to +0.065 C | extracted array, schematic front end, typ | N |
-| trim_error | within +-1.5 C at 3 sigma (stretch +-1.0 C) | -0.38 to +0.48 C, worst fast_cold at 85 C; 30 samples at -20, 30 and 85 C | extracted array, typ, slow_hot, fast_cold | N |
-| ratio_error | within +-0.2 % at 3 sigma | -0.010 to +0.021 % in the front end; -0.010 to +0.021 % for the drawn array alone | extracted array, typ, 30 samples | N |
-| ota_phase_margin | at least 60 deg | 64.8 deg worst (fast_cold, reset); 69.2 typ, 73.6 slow_hot, 70.3 slow_cold; DC gain 84.3 dB or more | schematic, every corner | N |
-| bias_startup | at most 100 us | 17.1 us worst (slow_cold, from the dead state); dead state 11.3 typ, 11.5 slow_hot, 10.8 fast_cold; 1 us ramp 7.1 us worst | schematic, every corner | N |
-| count_error_typ | within +-4 counts | +0.04 (phase 1: 80 ones, 79.96 predicted) and +1.44 (phase 2: 62 ones, 60.56 predicted), code 18 | extracted array, typ | N |
-| count_error | within +-4 counts | +1.95 worst (slow_hot, phase 2); slow_hot +0.76 and +1.95 (code 22), slow_cold +0.52 and +1.83 (code 15), fast_cold -0.18 and +0.15 (code 16) | extracted array, every corner | N |
-| model_agreement, resolution | +-3 counts, 0.15 C rms | the real-number model is built (model/), but no bench of the sign-off runs it yet | model | |
-| power | at most 160 uW | analog 38.5 uW; the controller's share waits for the routed netlist | extracted array, typ | N |
-| logic_bench, logic_reset, setup_slack, hold_slack, route_violations | | the controller's bench, reset test and flow are not built yet | | |
-| strobe_after_phi2 (project) | at least 1 ns | 1.31 ns worst (fast_cold); 1.93 typ, 2.94 slow_hot, 2.20 slow_cold | schematic, every corner | N |
-| bit_before_phi1e (project) | at least 1 ns | 3.55 ns worst (fast_cold); 5.44 typ, 8.43 slow_hot, 5.73 slow_cold | schematic, every corner | N |
-| phi2_settling (project) | within +-0.5 % | 0.104 % worst (slow_hot, falling step); 0.015 typ, 0.089 slow_cold, 0.004 fast_cold | schematic, every corner | N |
+| curvature | within +-0.8 C (stretch +-0.3 C) | -0.033 to +0.065 C | extracted array, schematic front end, typ | Q |
+| trim_error | within +-1.5 C at 3 sigma (stretch +-1.0 C) | -0.38 to +0.48 C, worst fast_cold at 85 C; 30 samples at -20, 30 and 85 C, codes from the model's quantizer | extracted array, typ, slow_hot, fast_cold | Q |
+| ratio_error | within +-0.2 % at 3 sigma | -0.010 to +0.021 % in the front end; -0.010 to +0.021 % for the drawn array alone | extracted array, typ, 30 samples | Q |
+| ota_phase_margin | at least 60 deg | 64.8 deg worst (fast_cold, reset); 69.2 typ, 73.6 slow_hot, 70.3 slow_cold | schematic, every corner | Q |
+| bias_startup | at most 100 us | 17.1 us worst (slow_cold, from the dead state) | schematic, every corner | Q |
+| count_error_typ | within +-4 counts | +0.04 (phase 1: 80 ones, 79.96 predicted) and +1.44 (phase 2: 62 ones, 60.56 predicted), code 18 | extracted array, typ | Q |
+| count_error | within +-4 counts | +1.95 worst (slow_hot, phase 2); slow_hot +0.76 and +1.95, slow_cold +0.52 and +1.83, fast_cold -0.18 and +0.15 | extracted array, every corner | Q |
+| model_agreement | within +-3 counts | -1 to +1; 0 in every phase at typ and slow_hot, phase 2 -1 at slow_cold and +1 at fast_cold | model against the extracted array's chain, every corner | Q |
+| resolution | at most 0.15 C rms (goal 0.10) | 0.140 worst (slow_hot); 0.129 typ, 0.116 slow_cold, 0.114 fast_cold; 200 seeds | model, noise estimated from .noise | Q |
+| power | at most 160 uW (goal 40) | 53.5 uW: analog 38.5, controller 15.0 | extracted array and schematic, routed controller, typ | Q |
+| logic_bench | no failures | 0 failures in six conversions of five cases | controller RTL around the model | Q |
+| logic_reset | no unknown outputs | 0 | controller RTL, Icarus | Q |
+| setup_slack | at least 0 ns | 2.785 ns (slow corner); 3.369 ns fast | routed controller, 5 % derate | Q |
+| hold_slack | at least 0 ns | 0.120 ns (fast corner); 0.356 ns slow | routed controller, 5 % derate | Q |
+| route_violations | none | 0 routing, 0 antenna | routed controller | Q |
+| strobe_after_phi2 (project) | at least 1 ns | 1.31 ns worst (fast_cold); 1.93 typ, 2.94 slow_hot, 2.20 slow_cold | schematic, every corner | Q |
+| bit_before_phi1e (project) | at least 1 ns | 3.55 ns worst (fast_cold); 5.44 typ, 8.43 slow_hot, 5.73 slow_cold | schematic, every corner | Q |
+| phi2_settling (project) | within +-0.5 % | 0.104 % worst (slow_hot, falling step) | schematic, every corner | Q |
 | modulator offset (plan, 1 mV) | within +-1 mV | +0.71 mV typ, +0.63 slow_hot, +0.65 slow_cold, -0.04 fast_cold | extracted array, every corner | O |
 
-At typ, slow_hot and slow_cold phase 2 counts 1.4 to 2.0 more than the DC prediction, and
-every phase lies within 0.7 of the prediction from the levels seen during the run: the switched
-input capacitor loads COL and REP (the plan's 9.8 Mohm), and the trim removes that share.
+Both goals beyond the limits are missed and printed as stretch rows: the resolution reaches
+0.114 to 0.140 C against 0.10 C, and the total power 53.5 uW against 40 uW. The four planted
+faults were each caught by their row: the OTA's zero capacitor a tenth of its width (phase
+margin 42.6 deg), the start-up's pull-up gate tied to vdda (no start within 500 us), the OTA
+input pair a tenth of its area (resolution 0.214 to 0.283 C) and the controller's DEM state taken
+from the slot register a cycle late (457 failed checks).
+
+The model and the transistors count alike with 32-cycle slots and 16-cycle gaps. The transistors'
+chain co-simulates the controller on the extracted array and the schematic analog; the model runs
+without noise, since the transistors are silent in a transient.
+
+| corner | transistors: ones1, ones2, code | model: ones1, ones2, code | model_error |
+|---|---|---|---|
+| typ | 80, 62, 18 | 80, 62, 18 | 0, 0 |
+| slow_hot | 77, 55, 22 | 77, 55, 22 | 0, 0 |
+| slow_cold | 80, 65, 15 | 80, 64, 16 | 0, -1 |
+| fast_cold | 83, 67, 16 | 83, 68, 15 | 0, +1 |
+
+At typ, slow_hot and slow_cold phase 2 counts 1.4 to 2.0 more than the DC prediction: the
+switched input capacitor loads COL and REP (the plan's 9.8 Mohm), the model carries that load,
+and the trim removes it.
 
 The chain's conversion runs only the slots. Each later slot starts from its DEM state's
 operating point for the front end and from the last slot's end for the integrator and the
-clocked circuit. Run O is `make chain_checks` in the same clone of commit d2b1e29, on 2026-12-21:
-it runs what that start takes as given, outside CI. Where the next slot's run starts, COL less
-REP lies within 0.03 mV of that state's DC level at every corner, both after phase 1's last
-slot (the step from I to 4I) and within phase 2, and the voltage across Cint moves by -0.29 to
--1.03 mV at the OTA's output over a gap, about 0.03 counts over a phase. Its offset slot, with
-the integrator's input plate on REP in both phases, reads the figure in the table from its ones
-and the charge left on Cint; the integrator reset's share is 0.05 to 0.16 mV. All transients
-integrate with gear: the trapezoidal rule, which the earlier runs took, left ringing on the
-comparator's nodes, and with it the comparator decided wrongly on inputs of 80 mV and more
-(failure note 'Trapezoidal ringing in the chain').
+clocked circuit. Run O is `make chain_checks` in a clone of commit d2b1e29, on 2026-12-21: it
+runs what that start takes as given, outside CI. Where the next slot's run starts, COL less REP
+lies within 0.03 mV of that state's DC level at every corner, and the voltage across Cint moves
+by -0.29 to -1.03 mV at the OTA's output over a gap, about 0.03 counts over a phase. Its offset
+slot, with the integrator's input plate on REP in both phases, reads the figure in the table.
+All transients integrate with gear (failure note 'Trapezoidal ringing in the chain').
 
-Run N took 26.3 minutes of wall time on 8 cores, within the 30 minutes that CI aims at. The
-trim bench's 270 runs and the ratio bench's samples come first, in about 4 minutes, and the
-chain's eight transients of the four corners take the next 21; the drawn array's sign-off runs
-beside the IP's at the lowest priority. The conversion took 1,761 CPU seconds at typ, 2,103 at
-slow_hot, 2,226 at slow_cold and 1,931 at fast_cold, against the plan's 15 CPU minutes (the open
-item chain_cpu). The machine's speed moves these figures: the same conversion with each slot's
-run a period longer took 23.7 minutes in run K (commit 5813736) and 30.3 in run M (commit
-938ff5f), with the same time points but 28 % more CPU for each in run M. Run N's time points
-cost about 15 % more than run K's.
+@@TIME@@
 
 The runs of the blocks at the crossings of process, supply, temperature and passives are in
-doc/crossings.rst, with their run.
+doc/crossings.rst, with their run. The trims from noisy conversions of design review R5 are in
+the datasheet, from run S (`make trim_noise`).
 
 ## Tools
 
@@ -103,7 +118,7 @@ Two commands do all the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make chain` | the main job: one conversion of the whole chain on transistors at the typical corner, controller co-simulated, printing both phase counts and the code |
-| `make test` | the measurement tests (pytest), the bias array's layout and the controller's flow, then the whole sign-off of the IP and of the drawn array, then the open items; `.ci/run` calls it |
+| `make test` | the bias array's layout and the model's builds, then side by side the measurement tests (pytest), the controller's flow and the whole sign-off of the IP and of the drawn array, then the open items; `.ci/run` calls it |
 
 While designing, `make sim BENCH=ota CORNER=slow_cold` runs one bench at one corner, and
 `make budget` prints the error budget from the last sign-off run's logs. `make layout` draws the
@@ -114,9 +129,13 @@ block's shortest bench at the crossings of process, supply, temperature and pass
 CI; doc/crossings.rst has its corners and results. `make chain_checks` runs, also outside CI,
 the gap settling and the modulator offset that the chain's conversion takes as given, at every
 locked corner.
-`make flow` takes the controller through the kit's stock OpenROAD flow into build/flow (CI does
-this before the sign-off), and `make flow_power`, outside CI, gives the routed controller's power
-at typical over a conversion; doc/flow.rst has the flow's settings and figures.
+`make flow` takes the controller through the kit's stock OpenROAD flow into build/flow (CI runs
+it beside the sign-off, whose flow and power benches wait for it), and `make flow_power`, outside
+CI, gives the routed controller's power at typical on an ideal bitstream; doc/flow.rst has the
+flow's settings and figures. `make model` runs one full 16 ms conversion of the real-number model
+at typical on that corner's block simulations, `make trim_noise` the trims from single and from
+16-averaged model conversions over 200 seeds (outside CI), and `make plots RUN="run X"` redraws
+the datasheet's pictures from a sign-off run's folders. model/README.rst describes the model.
 
 ## Repository
 
