@@ -8,6 +8,7 @@ from .noise at the corner's own temperature for all five temperatures, so every 
 an estimate.
 """
 
+import concurrent.futures
 import os
 import pathlib
 import sys
@@ -51,15 +52,21 @@ def main():
     exact = {temperature: mean_code(folder, quiet(at_temperature(folder, params, temperature)), 1, 1)
              for temperature in TEMPERATURES}
 
+    def trim_points(job):
+        # distinct seeds for the two trim points and the two kinds of trim
+        seed, count = job
+        return (mean_code(folder, low, 4 * seed + (0 if count == 1 else 2), count),
+                mean_code(folder, high, 4 * seed + (1 if count == 1 else 3), count))
+
+    jobs = [(seed, count) for seed in range(1, SEEDS + 1) for count in (1, AVERAGED)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        points = list(pool.map(trim_points, jobs))
+
     errors = {(count, temperature): [] for count in (1, AVERAGED) for temperature in TEMPERATURES}
-    for seed in range(1, SEEDS + 1):
-        for count in (1, AVERAGED):
-            # distinct seeds for the two trim points and the two kinds of trim
-            code_low = mean_code(folder, low, 4 * seed + (0 if count == 1 else 2), count)
-            code_high = mean_code(folder, high, 4 * seed + (1 if count == 1 else 3), count)
-            for temperature in TEMPERATURES:
-                errors[(count, temperature)].append(
-                    trim.trimmed_error(exact[temperature], temperature, code_low, code_high))
+    for (seed, count), (code_low, code_high) in zip(jobs, points):
+        for temperature in TEMPERATURES:
+            errors[(count, temperature)].append(
+                trim.trimmed_error(exact[temperature], temperature, code_low, code_high))
 
     print(f"seeds = {SEEDS}")
     for (count, temperature), values in errors.items():
