@@ -17,11 +17,13 @@ cap_cmim) around a folded-cascode OTA, a StrongARM comparator with an SR latch a
 multiplexer with the level shifters to and from the controller.
 
 Every figure below names its source (schematic, extracted array or model) and the run that made
-it. Run P is ``bash .ci/run`` on a fresh clone with an empty HOME, which runs ``make test``: the
-measurement tests, the bias array's layout and the controller's flow, then ``signoff run`` on
-the IP and on the drawn bias array. The bias array is simulated as extracted from its layout in
-every bench that holds it; the other analog blocks are schematics with the kit's junction areas
-and estimated wire loads. Only ``SIGNOFF PASS`` from ``signoff run`` signs the IP off.
+it. Run R is ``bash .ci/run`` on a fresh clone of commit 9cd4a24 with an empty HOME, on
+2026-12-22, which runs ``make test``: the bias array's layout and the model's builds, then side
+by side the measurement tests, the controller's flow and ``signoff run`` on the IP and on the
+drawn bias array. Both sign-offs gave SIGNOFF PASS. The bias array is simulated as extracted
+from its layout in every bench that holds it; the other analog blocks are schematics with the
+kit's junction areas and estimated wire loads. Only ``SIGNOFF PASS`` from ``signoff run`` signs
+the IP off.
 
 Operating conditions
 --------------------
@@ -167,7 +169,7 @@ at each point carries that conversion's noise into every later reading (design r
 Characteristics
 ---------------
 
-Each row of the specification, with the sign-off's limit, the figure of run P and its source.
+Each row of the specification, with the sign-off's limit, the figure of run R and its source.
 Rows marked project are the design's own.
 
 .. list-table::
@@ -212,7 +214,7 @@ Rows marked project are the design's own.
      - model and transistors, every corner
    * - resolution, one 16 ms conversion
      - at most 0.15 C rms (goal 0.10)
-     - 0.114 to 0.140 C
+     - 0.120 to 0.143 C
      - model, noise estimated from .noise, every corner
    * - power at typical
      - at most 160 uW (goal 40)
@@ -278,9 +280,9 @@ root-sum-square.
      - schematic front end, typ
    * - OTA gain and settling
      - 0.2 C
-     - the model's code moves by 0 to 1 code (0.16 C) between the OTA as simulated (DC gain
-       96 dB or more, residual at the end of phi2 0.104 % or less) and an ideal one, a shift that
-       is nearly the same at both trim points
+     - the model's code moves by 0 to 1 code (0 to 0.16 C) between the OTA as simulated (DC gain
+       96 dB or more, residual at the end of phi2 0.03 % or less in the integrator's own
+       transient) and an ideal one, a shift that is nearly the same at both trim points
      - model, every corner
    * - pixel and replica mismatch
      - 0.7 C
@@ -293,7 +295,7 @@ root-sum-square.
      - extracted array, 30 samples
    * - quantization
      - 0.32 C at 3 sigma
-     - 0.29 to 0.41 codes rms a conversion (0.046 to 0.067 C), 0.23 to 0.34 C at 3 sigma after
+     - 0.30 to 0.38 codes rms a conversion (0.049 to 0.061 C), 0.25 to 0.31 C at 3 sigma after
        the trim's 1.68
      - model, every corner
    * - total at DC
@@ -302,8 +304,8 @@ root-sum-square.
      - trim bench
 
 The trim itself, from 16 averaged conversions at each trim point, adds the noise of those
-conversions to every reading; run S (``make trim_noise``) gives it in the table of the next
-section.
+conversions to every reading; run S (``make trim_noise``) gives it under 'Trim from noisy
+conversions'.
 
 Resolution
 ----------
@@ -329,16 +331,16 @@ plane over inputs spread across one count of each phase, without noise.
      - fast_cold
    * - quantization
      - 0.064
-     - 0.066
-     - 0.046
-     - 0.067
-     - 0.059
+     - 0.049
+     - 0.061
+     - 0.056
+     - 0.055
    * - kT/C of Cin and Cfb
      - 0.047
      - 0.051
      - 0.055
      - 0.047
-     - 0.046
+     - 0.047
    * - OTA, thermal and flicker
      - 0.04
      - 0.070
@@ -350,30 +352,74 @@ plane over inputs spread across one count of each phase, without noise.
      - 0.065
      - 0.072
      - 0.061
-     - 0.057
+     - 0.058
    * - resolution_c, the codes' rms
      - 0.12 (limit 0.15)
-     - 0.129
-     - 0.140
-     - 0.116
-     - 0.114
+     - 0.128
+     - 0.143
+     - 0.122
+     - 0.120
 
 The front end's allowance is the root-sum-square of the plan's column followers (0.06 C), replica
 followers (0.03 C), unit sinks (0.03 C) and white noise (0.02 C). The OTA's share is over its
 0.04 C allowance at every corner: its input pair has 100 um2 a device, half the area that
 allowance assumed, because a larger pair cost phase margin in reset. The resolution still meets
 the specification's limit at every corner, and misses the 0.10 C goal. Each corner's sensitivity
-(6.15 to 6.25 codes/K) comes from the model's noise-free codes 10 K either side of the corner.
+(6.15 to 6.20 codes/K) comes from the model's noise-free codes 10 K either side of the corner.
 
 Trim from noisy conversions
 ---------------------------
 
-@@TRIMNOISE@@
+Run S is ``make trim_noise`` on commit 447af9d, on 2026-12-22: the real-number model on each
+corner's block simulations, trimmed at 0 and 65 C from single conversions and from the mean of
+16, over 200 seeds, with the trimmed error taken on the noise-free code at -20, 30 and 85 C. The
+spread is the share that the trim points' noise adds to every later reading (design review R5).
+The noise is sized at the corner's own temperature for all five temperatures, so the figures are
+estimates. The mean is the model's own error after the trim, with noise off at the test points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - corner
+     - single, -20 C
+     - single, 30 C
+     - single, 85 C
+     - 16 averaged, -20 C
+     - 16 averaged, 30 C
+     - 16 averaged, 85 C
+   * - typ
+     - 0.52
+     - 0.26
+     - 0.59
+     - 0.11
+     - 0.06
+     - 0.12
+   * - slow_hot
+     - 0.55
+     - 0.29
+     - 0.55
+     - 0.13
+     - 0.07
+     - 0.13
+   * - fast_cold
+     - 0.49
+     - 0.26
+     - 0.52
+     - 0.10
+     - 0.06
+     - 0.11
+
+The figures are 3 sigma over the seeds, in C. The mean error after the trim lies within -0.13 to
++0.19 C at every corner and temperature. Trimmed from single conversions, each reading at the
+ends of the range would carry up to 0.59 C at 3 sigma more; with 16 averaged conversions at each
+point this share is 0.10 to 0.13 C, which adds by root-sum-square to the trimmed error at DC of
+the characteristics above.
 
 .. figure:: code_spread.png
 
    The code of one conversion over 200 seeds at each corner, less its rounded mean (model, noise
-   estimated from .noise; run P).
+   estimated from .noise; run R).
 
 Curves
 ------
@@ -381,13 +427,13 @@ Curves
 .. figure:: delta_v.png
 
    Front-end delta-V over temperature with the DEM states averaged, and its distance from the
-   best straight line (schematic front end, extracted array, typ; run P).
+   best straight line (schematic front end, extracted array, typ; run R).
 
 .. figure:: trim_error.png
 
    Error after the two-point trim at 0 and 65 C, front end at DC with the DEM states averaged
    and the model's quantizer, 30 mismatch samples at each temperature and corner, with the mean
-   and 3 sigma (schematic front end, extracted array; run P).
+   and 3 sigma (schematic front end, extracted array; run R).
 
 .. figure:: bias_array_layout.png
 

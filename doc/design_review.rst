@@ -25,10 +25,10 @@ not built yet, the row says so and the part stands in the open items of the sign
        times the area). Unit sink mirrors are 4/20 um.
      - The frontend bench prints the COL, REP and COL-REP noise densities at 1, 10 and 100 Hz from
        .noise, labelled estimates. The model bench sizes the model's 1/f generators from .noise of
-       the front end and of the OTA at each corner and prints each source's share: 0.114 to
-       0.140 C rms in all (row resolution, run R of the README's results), the front end 0.057
+       the front end and of the OTA at each corner and prints each source's share: 0.120 to
+       0.143 C rms in all (row resolution, run R of the README's results), the front end 0.058
        to 0.072 C and the OTA 0.059 to 0.083 C. The planted fault with the OTA's input pair at a
-       tenth of its area reads 0.214 to 0.283 C and fails the row.
+       tenth of its area reads 0.213 to 0.286 C and fails the row.
    * - R2
      - With 160 counted cycles a count is 1.875 mV. Switched-capacitor loading (up to 1.8 counts),
        quantization (1 count) and one uncompensated switch's injection (2.4 counts) together pass
@@ -89,9 +89,9 @@ not built yet, the row says so and the part stands in the open items of the sign
      - moderate
      - The chain bench starts from the operating point. The power bench runs short transients in
        the I, 4I and gap states and weights them by 3200 and 64 cycles.
-     - chain bench (prints its time points and CPU seconds), power bench. In run N of the
+     - chain bench (prints its time points and CPU seconds), power bench. In run R of the
        README's results the conversion took 75,807 to 80,441 time points a corner, under the
-       plan's 120,000, and 1,761 to 2,226 CPU seconds, over its 15 CPU minutes (failure note
+       plan's 120,000, and 1,793 to 2,295 CPU seconds, over its 15 CPU minutes (failure note
        'Run time of the chain'); that target stands in the open items.
    * - R9
      - The ratio bench averaged unit currents over the DEM states. Each unit is on in one state of
@@ -141,7 +141,7 @@ not built yet, the row says so and the part stands in the open items of the sign
        the balance lies at 0.51 to 0.61 um over the corners).
      - timing bench at every corner, rows strobe_after_phi2 and bit_before_phi1e of the project's
        own configuration (at least 1 ns): strobe 1.31 to 2.94 ns after phi2, bit 3.55 to 8.43 ns
-       before phi1e (run N of the README's results). `make chain_checks` reads the modulator
+       before phi1e (run R of the README's results). `make chain_checks` reads the modulator
        offset from the integrator's charge to well under 0.2 mV: -0.04 to +0.71 mV (run O), once
        the chain integrates with gear (failure note 'Trapezoidal ringing in the chain').
    * - R13
@@ -161,7 +161,7 @@ not built yet, the row says so and the part stands in the open items of the sign
        whose divider gives vcm. The reset copy closes int_reset with phi1 and phi1e. The margins
        moved by at most 2 degrees, almost all from the bias current, and the least was 70.4
        degrees (fast_cold, reset). With the OTA of R18 it is 64.7 degrees (fast_cold, reset).
-     - ota bench at every corner (run N of the README's results).
+     - ota bench at every corner (run R of the README's results).
    * - R15
      - The start-up row timed supply ramps only, and a ramp's coupling starts the core even with
        the start-up's kick removed, so the row could not fail. From the dead state at full supply
@@ -169,10 +169,10 @@ not built yet, the row says so and the part stands in the open items of the sign
      - moderate
      - The startup bench adds a start from the dead state at full supply, held through the
        operating point and released at t = 0, and the row takes the worst of the two ramps and
-       this start. The design leaves the dead state in 10.8 to 17.1 us (run N). With the kick removed the
+       this start. The design leaves the dead state in 10.8 to 17.1 us (run R). With the kick removed the
        core stays dead through the 500 us window at every corner (at slow_hot np sags by 0.1 V
        through leakage in that time), so no path but the kick starts it within the limit.
-     - startup bench at every corner (run N of the README's results), scripts/startup.py and its
+     - startup bench at every corner (run R of the README's results), scripts/startup.py and its
        tests, and the planted fault that ties the start-up pull-up's gate to vdda. That fault
        passes both ramps and misses the row from the dead state at every corner.
    * - R16

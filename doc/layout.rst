@@ -147,7 +147,7 @@ schematic, because every drawn unit is two 2/20 um halves, which in the kit's mo
 less than one 4/20 um device at the same gate voltage, while the bias block's mirror replica was
 one 4/20 um device. The replica and the array's schematic are now split into the drawn halves,
 and the unit carries 50.21 nA again (failure note 'Drawn unit sinks carry less current than
-their schematic'). In the clean-clone CI run N of the README the drawn array alone reads
+their schematic'). In the clean-clone CI run R of the README the drawn array alone reads
 -0.010 to +0.021 % with the split replica.
 
 A planted fault (tests/faults/array_gates_swapped.patch) swaps the labels of the two gate straps,

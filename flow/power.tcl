@@ -1,15 +1,4 @@
-foreach library $::env(FLOW_LIBERTY) {
-  read_liberty $library
-}
-read_db $::env(FLOW_ODB)
-read_sdc $::env(FLOW_SDC)
-set_propagated_clock [all_clocks]
-
-# parasitics of the routed wires
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $::env(FLOW_RCX_RULES)
-write_spef $::env(FLOW_SPEF)
-read_spef $::env(FLOW_SPEF)
+source [file join [file dirname [info script]] routed.tcl]
 
 # one window of slot or gap cycles at a time
 set windows [open $::env(FLOW_WINDOWS)]

@@ -30,8 +30,8 @@ sg13g2_stdcell at 1.2 V (1.08 to 1.32 V), at 2.048 MHz with a 300 mV reference f
 
 ## Results
 
-Every figure below comes from run Q, `bash .ci/run` in a fresh clone of commit @@COMMIT@@ with an
-empty HOME, on 2026-12-21, unless the row names another run. It runs `make test`: the bias
+Every figure below comes from run R, `bash .ci/run` in a fresh clone of commit 9cd4a24 with an
+empty HOME, on 2026-12-22, unless the row names another run. It runs `make test`: the bias
 array's layout and the model's builds, then side by side the measurement tests, the
 controller's OpenROAD flow and `signoff run` on signoff/pixtherm.toml and on
 signoff/bias_array.toml. Its verdicts were SIGNOFF PASS for the IP, with every locked row met and
@@ -44,31 +44,31 @@ out for the IP's users, with the error budget beside them.
 
 | row | limit | figure | source | run |
 |---|---|---|---|---|
-| curvature | within +-0.8 C (stretch +-0.3 C) | -0.033 to +0.065 C | extracted array, schematic front end, typ | Q |
-| trim_error | within +-1.5 C at 3 sigma (stretch +-1.0 C) | -0.38 to +0.48 C, worst fast_cold at 85 C; 30 samples at -20, 30 and 85 C, codes from the model's quantizer | extracted array, typ, slow_hot, fast_cold | Q |
-| ratio_error | within +-0.2 % at 3 sigma | -0.010 to +0.021 % in the front end; -0.010 to +0.021 % for the drawn array alone | extracted array, typ, 30 samples | Q |
-| ota_phase_margin | at least 60 deg | 64.8 deg worst (fast_cold, reset); 69.2 typ, 73.6 slow_hot, 70.3 slow_cold | schematic, every corner | Q |
-| bias_startup | at most 100 us | 17.1 us worst (slow_cold, from the dead state) | schematic, every corner | Q |
-| count_error_typ | within +-4 counts | +0.04 (phase 1: 80 ones, 79.96 predicted) and +1.44 (phase 2: 62 ones, 60.56 predicted), code 18 | extracted array, typ | Q |
-| count_error | within +-4 counts | +1.95 worst (slow_hot, phase 2); slow_hot +0.76 and +1.95, slow_cold +0.52 and +1.83, fast_cold -0.18 and +0.15 | extracted array, every corner | Q |
-| model_agreement | within +-3 counts | -1 to +1; 0 in every phase at typ and slow_hot, phase 2 -1 at slow_cold and +1 at fast_cold | model against the extracted array's chain, every corner | Q |
-| resolution | at most 0.15 C rms (goal 0.10) | 0.140 worst (slow_hot); 0.129 typ, 0.116 slow_cold, 0.114 fast_cold; 200 seeds | model, noise estimated from .noise | Q |
-| power | at most 160 uW (goal 40) | 53.5 uW: analog 38.5, controller 15.0 | extracted array and schematic, routed controller, typ | Q |
-| logic_bench | no failures | 0 failures in six conversions of five cases | controller RTL around the model | Q |
-| logic_reset | no unknown outputs | 0 | controller RTL, Icarus | Q |
-| setup_slack | at least 0 ns | 2.785 ns (slow corner); 3.369 ns fast | routed controller, 5 % derate | Q |
-| hold_slack | at least 0 ns | 0.120 ns (fast corner); 0.356 ns slow | routed controller, 5 % derate | Q |
-| route_violations | none | 0 routing, 0 antenna | routed controller | Q |
-| strobe_after_phi2 (project) | at least 1 ns | 1.31 ns worst (fast_cold); 1.93 typ, 2.94 slow_hot, 2.20 slow_cold | schematic, every corner | Q |
-| bit_before_phi1e (project) | at least 1 ns | 3.55 ns worst (fast_cold); 5.44 typ, 8.43 slow_hot, 5.73 slow_cold | schematic, every corner | Q |
-| phi2_settling (project) | within +-0.5 % | 0.104 % worst (slow_hot, falling step) | schematic, every corner | Q |
+| curvature | within +-0.8 C (stretch +-0.3 C) | -0.033 to +0.065 C | extracted array, schematic front end, typ | R |
+| trim_error | within +-1.5 C at 3 sigma (stretch +-1.0 C) | -0.38 to +0.48 C, worst fast_cold at 85 C; 30 samples at -20, 30 and 85 C, codes from the model's quantizer | extracted array, typ, slow_hot, fast_cold | R |
+| ratio_error | within +-0.2 % at 3 sigma | -0.010 to +0.021 % in the front end; -0.010 to +0.021 % for the drawn array alone | extracted array, typ, 30 samples | R |
+| ota_phase_margin | at least 60 deg | 64.8 deg worst (fast_cold, reset); 69.2 typ, 73.6 slow_hot, 70.3 slow_cold | schematic, every corner | R |
+| bias_startup | at most 100 us | 17.1 us worst (slow_cold, from the dead state) | schematic, every corner | R |
+| count_error_typ | within +-4 counts | +0.04 (phase 1: 80 ones, 79.96 predicted) and +1.44 (phase 2: 62 ones, 60.56 predicted), code 18 | extracted array, typ | R |
+| count_error | within +-4 counts | +1.95 worst (slow_hot, phase 2); slow_hot +0.76 and +1.95, slow_cold +0.52 and +1.83, fast_cold -0.18 and +0.15 | extracted array, every corner | R |
+| model_agreement | within +-3 counts | -1 to +1; 0 in every phase at typ and slow_hot, phase 2 -1 at slow_cold and +1 at fast_cold | model against the extracted array's chain, every corner | R |
+| resolution | at most 0.15 C rms (goal 0.10) | 0.143 worst (slow_hot); 0.128 typ, 0.122 slow_cold, 0.120 fast_cold; 200 seeds | model, noise estimated from .noise | R |
+| power | at most 160 uW (goal 40) | 53.5 uW: analog 38.5, controller 15.0 | extracted array and schematic, routed controller, typ | R |
+| logic_bench | no failures | 0 failures in six conversions of five cases | controller RTL around the model | R |
+| logic_reset | no unknown outputs | 0 | controller RTL, Icarus | R |
+| setup_slack | at least 0 ns | 2.785 ns (slow corner); 3.369 ns fast | routed controller, 5 % derate | R |
+| hold_slack | at least 0 ns | 0.120 ns (fast corner); 0.356 ns slow | routed controller, 5 % derate | R |
+| route_violations | none | 0 routing, 0 antenna | routed controller | R |
+| strobe_after_phi2 (project) | at least 1 ns | 1.31 ns worst (fast_cold); 1.93 typ, 2.94 slow_hot, 2.20 slow_cold | schematic, every corner | R |
+| bit_before_phi1e (project) | at least 1 ns | 3.55 ns worst (fast_cold); 5.44 typ, 8.43 slow_hot, 5.73 slow_cold | schematic, every corner | R |
+| phi2_settling (project) | within +-0.5 % | 0.104 % worst (slow_hot, falling step) | schematic, every corner | R |
 | modulator offset (plan, 1 mV) | within +-1 mV | +0.71 mV typ, +0.63 slow_hot, +0.65 slow_cold, -0.04 fast_cold | extracted array, every corner | O |
 
 Both goals beyond the limits are missed and printed as stretch rows: the resolution reaches
-0.114 to 0.140 C against 0.10 C, and the total power 53.5 uW against 40 uW. The four planted
+0.120 to 0.143 C against 0.10 C, and the total power 53.5 uW against 40 uW. The four planted
 faults were each caught by their row: the OTA's zero capacitor a tenth of its width (phase
 margin 42.6 deg), the start-up's pull-up gate tied to vdda (no start within 500 us), the OTA
-input pair a tenth of its area (resolution 0.214 to 0.283 C) and the controller's DEM state taken
+input pair a tenth of its area (resolution 0.213 to 0.286 C) and the controller's DEM state taken
 from the slot register a cycle late (457 failed checks).
 
 The model and the transistors count alike with 32-cycle slots and 16-cycle gaps. The transistors'
@@ -95,7 +95,16 @@ by -0.29 to -1.03 mV at the OTA's output over a gap, about 0.03 counts over a ph
 slot, with the integrator's input plate on REP in both phases, reads the figure in the table.
 All transients integrate with gear (failure note 'Trapezoidal ringing in the chain').
 
-@@TIME@@
+Run R took 31.2 minutes of wall time on 8 cores, over the 30 minutes that CI aims at (the open
+item ci_time). The sign-off's benches took 28.2 minutes with every core busy and the planted
+faults, which run after them, 2.5 minutes. The chain's conversion alone took 1,793 CPU seconds at
+typ, 2,253 at slow_hot, 2,295 at slow_cold and 2,043 at fast_cold, 62 % of the benches' CPU time
+and over the plan's 15 CPU minutes (the open item chain_cpu). The machine's speed moves these
+figures: the same conversion took 1,590 to 1,991 CPU seconds in run P (commit 36c0cb1) and 1,977
+to 2,406 in run Q (commit 1a94530), with the same time points. Run P, with the flow ahead of the
+sign-off, took 34.5 minutes, and run Q, with the flow beside it but the whole top's timing
+transient still in the model's parameters, 37.6 (failure note 'CI over its time with the model
+and the flow').
 
 The runs of the blocks at the crossings of process, supply, temperature and passives are in
 doc/crossings.rst, with their run. The trims from noisy conversions of design review R5 are in
