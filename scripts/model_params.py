@@ -32,8 +32,8 @@ TEST_CURRENT = 1e-9
 LINE_PROBE_HZ = 10e6
 BOLTZMANN = 1.380649e-23
 
-# the folded cascode's output stays in its high-gain region this far either side of vcm
-# (the two cascode pairs take about 0.5 V of each rail at 3.0 V)
+# an estimate of the folded cascode's output range either side of vcm; in a conversion the
+# integrator stays within about 0.15 V of vcm, so only a start at the rail reaches it
 VSWING = 1.0
 
 # flicker is read below this frequency, the white floor above the flicker corner

@@ -26,5 +26,6 @@ Fix
   runs its block simulations and its conversions two at a time, with Icarus's check beside
   them, and took 62 s at slow_hot instead of over 5 minutes. Run Q, on commit 1a94530 with the
   flow beside the sign-off but the whole top's transient still in the model bench, took 37.6
-  minutes on a machine whose time points cost 20 to 25 % more than in run P. The time of run R,
-  with every change above, is in the README.
+  minutes on a machine whose time points cost 20 to 25 % more than in run P. With every change
+  above, run R took 31.2 minutes and run T, on the same work at a faster moment of the
+  machine, 27.9 (the README's results).

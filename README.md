@@ -95,16 +95,18 @@ by -0.29 to -1.03 mV at the OTA's output over a gap, about 0.03 counts over a ph
 slot, with the integrator's input plate on REP in both phases, reads the figure in the table.
 All transients integrate with gear (failure note 'Trapezoidal ringing in the chain').
 
-Run R took 31.2 minutes of wall time on 8 cores, over the 30 minutes that CI aims at (the open
-item ci_time). The sign-off's benches took 28.2 minutes with every core busy and the planted
-faults, which run after them, 2.5 minutes. The chain's conversion alone took 1,793 CPU seconds at
-typ, 2,253 at slow_hot, 2,295 at slow_cold and 2,043 at fast_cold, 62 % of the benches' CPU time
-and over the plan's 15 CPU minutes (the open item chain_cpu). The machine's speed moves these
-figures: the same conversion took 1,590 to 1,991 CPU seconds in run P (commit 36c0cb1) and 1,977
-to 2,406 in run Q (commit 1a94530), with the same time points. Run P, with the flow ahead of the
-sign-off, took 34.5 minutes, and run Q, with the flow beside it but the whole top's timing
-transient still in the model's parameters, 37.6 (failure note 'CI over its time with the model
-and the flow').
+Run T is the same command on a clean clone of commit 2fb23ed, the last with changes beyond the
+documents, on 2026-12-22. It gave the same verdicts and every figure of run R unchanged, and took
+27.9 minutes of wall time on 8 cores, within the 30 minutes that CI aims at. The sign-off's
+benches took 25.2 minutes with every core busy and the planted faults, which run after them,
+2.2 minutes. The chain's conversion alone took 1,702 CPU seconds at typ, 2,045 at slow_hot,
+2,049 at slow_cold and 1,837 at fast_cold, about 60 % of the benches' CPU time and over the
+plan's 15 CPU minutes (the open item chain_cpu). The machine's speed moves these figures, and
+CI's time with them: the same work took 31.2 minutes in run R, whose conversion took 1,793 to
+2,295 CPU seconds with the same time points. Run P (commit 36c0cb1), with the flow ahead of the
+sign-off, took 34.5 minutes, and run Q (commit 1a94530), with the flow beside it but the whole
+top's timing transient still among the model's parameters, 37.6 (failure note 'CI over its
+time with the model and the flow').
 
 The runs of the blocks at the crossings of process, supply, temperature and passives are in
 doc/crossings.rst, with their run. The trims from noisy conversions of design review R5 are in
@@ -118,7 +120,9 @@ this repository. It also needs ngspice 45 with OSDI and XSPICE (d_cosim), Icarus
 Verilator 5 for the real-number model and the controller's testbench, the IHP SG13G2 kit under
 `$PDK_ROOT`, GNU make, patch and Python 3 with NumPy. The bias array's layout needs Magic 8.3 with
 the kit's Magic files, and its picture KLayout's Python module (the Python in `$PYTHON_EXE`). The
-controller needs the OpenROAD flow scripts in `$FLOW_HOME` with their OpenROAD and Yosys.
+controller needs the OpenROAD flow scripts in `$FLOW_HOME` with their OpenROAD and Yosys, and
+`make test` needs flock from util-linux. `make plots` installs matplotlib from PyPI into a
+virtual environment under build/.
 
 ## Use
 
