@@ -597,8 +597,7 @@ def model_counts(folder):
     """Both phase counts of the real-number model on this corner's parameters, noise off."""
     work = pathlib.Path(folder) / "model"
     work.mkdir(exist_ok=True)
-    params = model_params.corner_params(work)
-    params.update(noise_frontend=0, noise_ota=0, noise_ktc=0)
+    params = model_params.quiet(model_params.corner_params(work))
     (first, second, _), = run_model.run(run_model.built("verilator"), "verilator", params, 1, SLOT_CYCLES,
                                         GAP_CYCLES, 1, work=work)
     return first, second

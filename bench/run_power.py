@@ -24,7 +24,6 @@ import ngspice_run  # noqa: E402
 import power  # noqa: E402
 import run_model  # noqa: E402
 
-DECK = ROOT / "bench" / "power.sp"
 FLOW = ROOT / "build" / "flow"
 SLOT_CYCLES = 32
 GAP_CYCLES = 16
@@ -32,14 +31,6 @@ GAP_CYCLES = 16
 
 class BenchError(Exception):
     pass
-
-
-def deck_text(header, netlist):
-    """bench/power.sp with the corner's models and cells and its own includes made absolute."""
-    lines = DECK.read_text().splitlines()
-    body = [re.sub(r"^\.include (\S+)", lambda found: f".include {ROOT / found.group(1)}", line)
-            for line in lines[1:]]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
 
 
 def analog_uw(log):
@@ -56,25 +47,25 @@ def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     ngspice_run.write_spiceinit(folder)
-    analog = ngspice_run.Run(folder, "power", deck_text(header, netlist))
+    deck = ngspice_run.bench_deck(ROOT / "bench/power.sp", header, netlist)
+    analog = ngspice_run.Run(folder, "power", deck)
 
     # the model's bitstream, noise off, beside the analog transients
     work = folder / "model"
     work.mkdir(exist_ok=True)
-    params = model_params.corner_params(work)
-    params.update(noise_frontend=0, noise_ota=0, noise_ktc=0)
+    params = model_params.quiet(model_params.corner_params(work))
     bits = folder / "bits.txt"
     run_model.run(run_model.built("verilator"), "verilator", params, 1, SLOT_CYCLES, GAP_CYCLES, 1,
                   work=work, bits=bits)
     controller = power.measure(FLOW, bits, folder / "controller")
 
     log, _ = analog.finish()
-    total = analog_uw(log) + controller.controller_uw
-    print(f"analog_uw = {analog_uw(log):.4f}")
+    analog_share = analog_uw(log)
+    print(f"analog_uw = {analog_share:.4f}")
     print(f"controller_slot_uw = {controller.slot_uw:.4f}")
     print(f"controller_gap_uw = {controller.gap_uw:.4f}")
     print(f"controller_uw = {controller.controller_uw:.4f}")
-    print(f"total_uw = {total:.4f}")
+    print(f"total_uw = {analog_share + controller.controller_uw:.4f}")
     return 0
 
 

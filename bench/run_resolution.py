@@ -41,10 +41,6 @@ class BenchError(Exception):
     pass
 
 
-def quiet(params):
-    return dict(params, noise_frontend=0, noise_ota=0, noise_ktc=0)
-
-
 def convert(folder, params, seed=1, simulator="verilator", conversions=1):
     """Conversions of make model_build's build, run in folder."""
     return run_model.run(run_model.built(simulator), simulator, params, seed, SLOT_CYCLES, GAP_CYCLES,
@@ -75,7 +71,7 @@ def quantization_spread(folder, params, count=SEEDS):
         for state in range(1, 6):
             moved[f"col_{state}"] = params[f"col_{state}"] + shifts[0]
             moved[f"col_{state + 5}"] = params[f"col_{state + 5}"] + shifts[1]
-        return convert(folder, quiet(moved))[0][2]
+        return convert(folder, model_params.quiet(moved))[0][2]
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         results = list(pool.map(shifted, zip(first, second)))
@@ -127,14 +123,15 @@ def main(arguments):
     for side in sides:
         moved = dict(params)
         moved.update(side)
-        side_codes.append(convert(folder, quiet(moved))[0][2])
+        side_codes.append(convert(folder, model_params.quiet(moved))[0][2])
     sensitivity = (side_codes[1] - side_codes[0]) / (2 * STEP_K)
     if sensitivity <= 0:
         raise BenchError(f"the code does not rise with temperature ({side_codes})")
 
     # the OTA's finite gain, offset and unsettled steps against an ideal OTA, noise off
-    ideal = dict(quiet(params), ota_gain=1e12, ota_offset_v=0.0, settle_rise=0.0, settle_fall=0.0)
-    ota_shift = convert(folder, quiet(params))[0][2] - convert(folder, ideal)[0][2]
+    ideal = dict(model_params.quiet(params), ota_gain=1e12, ota_offset_v=0.0, settle_rise=0.0,
+                 settle_fall=0.0)
+    ota_shift = convert(folder, model_params.quiet(params))[0][2] - convert(folder, ideal)[0][2]
 
     # Icarus's slow cross-check beside Verilator's seeds
     seeds = range(1, SEEDS + 1)

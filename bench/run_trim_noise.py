@@ -24,7 +24,7 @@ import model_params  # noqa: E402
 import ngspice_run  # noqa: E402
 import run_model  # noqa: E402
 import trim  # noqa: E402
-from run_resolution import BenchError, convert, parameters, quiet  # noqa: E402
+from run_resolution import BenchError, convert, parameters  # noqa: E402
 from wrdata import DataError  # noqa: E402
 
 SEEDS = 200
@@ -49,7 +49,8 @@ def main():
     params, _ = parameters(folder, float(os.environ["SIGNOFF_TEMP"]), with_sides=False)
     low = at_temperature(folder, params, trim.TRIM_LOW_C)
     high = at_temperature(folder, params, trim.TRIM_HIGH_C)
-    exact = {temperature: mean_code(folder, quiet(at_temperature(folder, params, temperature)), 1, 1)
+    exact = {temperature: mean_code(folder, model_params.quiet(at_temperature(folder, params, temperature)),
+                                    1, 1)
              for temperature in TEMPERATURES}
 
     def trim_points(job):

@@ -160,45 +160,44 @@ def positive_int(name, value, low, high=None):
     return value
 
 
-def parse_conversions(text, conversions):
-    rows = []
+def numbered_lines(text, prefix, pattern, count, what):
+    """The matches of pattern on the lines that start with prefix, numbered 1 to count in order."""
+    matches = []
     for line in text.splitlines():
-        if not line.startswith("conversion"):
+        if not line.startswith(prefix):
             continue
-        match = CONVERSION.fullmatch(line.strip())
+        match = pattern.fullmatch(line.strip())
         if not match:
             raise ModelError(f"unparsed line: {line!r}")
+        if int(match.group(1)) != len(matches) + 1:
+            raise ModelError(f"{what} {match.group(1)} out of order after {len(matches)}")
+        matches.append(match)
+    if len(matches) != count:
+        raise ModelError(f"{len(matches)} {what}s printed, expected {count}")
+    return matches
+
+
+def parse_conversions(text, conversions):
+    rows = []
+    for match in numbered_lines(text, "conversion", CONVERSION, conversions, "conversion"):
         number, ones1, ones2, code = (int(group) for group in match.groups())
-        if number != len(rows) + 1:
-            raise ModelError(f"conversion {number} out of order after {len(rows)}")
         if code != ones1 - ones2:
             raise ModelError(f"conversion {number}: code {code} is not {ones1} - {ones2}")
         rows.append((ones1, ones2, code))
-    if len(rows) != conversions:
-        raise ModelError(f"{len(rows)} conversions printed, expected {conversions}")
     return rows
 
 
 def parse_noise(text, conversions):
     """Each conversion's noise shares of the code, from the testbench's noise lines."""
     shares = []
-    for line in text.splitlines():
-        if not line.startswith("noise"):
-            continue
-        match = NOISE.fullmatch(line.strip())
-        if not match:
-            raise ModelError(f"unparsed line: {line!r}")
-        if int(match.group(1)) != len(shares) + 1:
-            raise ModelError(f"noise line {match.group(1)} out of order after {len(shares)}")
+    for match in numbered_lines(text, "noise", NOISE, conversions, "noise line"):
         try:
             values = [float(match.group(index)) for index in (2, 3, 4)]
         except ValueError:
-            raise ModelError(f"unparsed line: {line!r}") from None
+            raise ModelError(f"unparsed line: {match.group(0)!r}") from None
         if not all(math.isfinite(value) for value in values):
             raise ModelError(f"noise line {match.group(1)} is not finite")
         shares.append(dict(zip(SOURCES_OF_NOISE, values)))
-    if len(shares) != conversions:
-        raise ModelError(f"{len(shares)} noise lines printed, expected {conversions}")
     return shares
 
 

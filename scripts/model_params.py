@@ -183,11 +183,7 @@ def ota(folder, header, netlist, vdd):
     work = folder / "model_ota"
     work.mkdir(exist_ok=True)
     shutil.copy(folder / ".spiceinit", work / ".spiceinit")
-    text = (ROOT / "bench/ota.sp").read_text().splitlines()
-    body = [re.sub(r"^\.include (\S+)", lambda found: f".include {ROOT / found.group(1)}", line)
-            for line in text[1:]]
-    deck = "\n".join([text[0], f".include {header}", f".include {netlist}"] + body) + "\n"
-    log, _ = ngspice_run.run(work, "ota", deck)
+    log, _ = ngspice_run.run(work, "ota", ngspice_run.bench_deck(ROOT / "bench/ota.sp", header, netlist))
     match = re.search(r"^ota_offset_uv\s*=\s*([-+0-9.eE]+)", log, re.M)
     if not match:
         raise ParameterError("the ota deck printed no offset")
@@ -240,8 +236,8 @@ def settling_deck(header, netlist, vdd):
     reference = [(0.0, 0.0)]
     for cycle in range(RESET_CYCLES, SETTLE_CYCLES):
         turn = cycle * PERIOD_NS + 4.0
-        level = 0.3 if cycle % 2 == 0 else 0.0
-        reference += [(turn, 0.3 - level), (turn + EDGE_NS, level)]
+        level = VREF if cycle % 2 == 0 else 0.0
+        reference += [(turn, VREF - level), (turn + EDGE_NS, level)]
     release = RESET_CYCLES * PERIOD_NS - 4.0
     lines = ["integrator settling for the model's parameters",
              f".include {header}", f".include {netlist}", _include("spice/integrator.sp"),
@@ -308,6 +304,11 @@ def constants(temperature_c):
             # taken as zero and no bench measures it
             "comparator_offset_v": 0.0,
             "noise_frontend": 1, "noise_ota": 1, "noise_ktc": 1, "vint_start": 0.0}
+
+
+def quiet(params):
+    """The same parameters with every noise source off."""
+    return dict(params, noise_frontend=0, noise_ota=0, noise_ktc=0)
 
 
 def corner_params(folder):

@@ -47,6 +47,16 @@ class Run:
         return log, cpu
 
 
+def bench_deck(path, header, netlist):
+    """A plain deck of the project with the corner's models and cells included after its title
+    and its own includes made absolute, for a command bench to run in its folder."""
+    root = pathlib.Path(__file__).resolve().parent.parent
+    lines = pathlib.Path(path).read_text().splitlines()
+    body = [re.sub(r"^\.include (\S+)", lambda found: f".include {root / found.group(1)}", line)
+            for line in lines[1:]]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body) + "\n"
+
+
 def run(folder, name, text):
     """Run NAME.sp to the end; return its log and CPU seconds."""
     return Run(folder, name, text).finish()
