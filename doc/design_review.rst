@@ -190,7 +190,7 @@ not built yet, the row says so and the part stands in the open items of the sign
        stopped run is still cut at the last quarter period before a falling edge and gone on
        with. The trim bench takes only the operating points it needs, and the power and timing
        benches run shorter (failure note 'Run time of the chain').
-     - CI's wall time in the README: 27.9 minutes in run T, 31.2 in run R. The row chain_cpu
+     - CI's wall time in the README: 28.9 minutes in run U, 27.9 in run T, 31.2 in run R. The row chain_cpu
        stays in the open items until the conversion takes at most 15 CPU minutes at every corner.
    * - R17
      - The datasheet and the crossings were parts of the specification not built and not listed

@@ -95,8 +95,7 @@ by -0.29 to -1.03 mV at the OTA's output over a gap, about 0.03 counts over a ph
 slot, with the integrator's input plate on REP in both phases, reads the figure in the table.
 All transients integrate with gear (failure note 'Trapezoidal ringing in the chain').
 
-Run T is the same command on a clean clone of commit 2fb23ed, the last with changes beyond the
-documents, on 2026-12-22. It gave the same verdicts and every figure of run R unchanged, and took
+Run T is the same command on a clean clone of commit 2fb23ed, on 2026-12-22. It gave the same verdicts and every figure of run R unchanged, and took
 27.9 minutes of wall time on 8 cores, within the 30 minutes that CI aims at. The sign-off's
 benches took 25.2 minutes with every core busy and the planted faults, which run after them,
 2.2 minutes. The chain's conversion alone took 1,702 CPU seconds at typ, 2,045 at slow_hot,
@@ -106,7 +105,10 @@ CI's time with them: the same work took 31.2 minutes in run R, whose conversion 
 2,295 CPU seconds with the same time points. Run P (commit 36c0cb1), with the flow ahead of the
 sign-off, took 34.5 minutes, and run Q (commit 1a94530), with the flow beside it but the whole
 top's timing transient still among the model's parameters, 37.6 (failure note 'CI over its
-time with the model and the flow').
+time with the model and the flow'). Run U, on commit e67564e, the last with changes beyond the
+documents (the benches' shared deck reader and noise switch, and one parser of the model's
+output lines), gave the same verdicts and figures again and took 28.9 minutes; its conversion
+took 1,652 to 2,082 CPU seconds a corner.
 
 The runs of the blocks at the crossings of process, supply, temperature and passives are in
 doc/crossings.rst, with their run. The trims from noisy conversions of design review R5 are in
