@@ -1,6 +1,7 @@
 front end dc levels over temperature in every dem state
 .include spice/pixel_bank.sp
 .include bench/photodiode.sp
+.include bench/unit_steering.sp
 .include bench/frontend_board.sp
 .options method=gear reltol=1e-4
 

@@ -1,73 +1,9 @@
 unit currents at the real column levels in every dem state
 .include spice/pixel_bank.sp
 .include bench/photodiode.sp
+.include bench/unit_steering.sp
+.include bench/frontend_board.sp
 .options method=gear reltol=1e-4
-
-* dem state: phase ph (1 or 2) and rotating unit st
-.param ph=1 st=1
-
-vdda vdda 0 {vdd}
-
-xbias vbn vbc iota vcm vrst vdda 0 bias
-* ota input branch on iota, bench estimate of its load
-xota iota iota vdda vdda sg13_hv_pmos w=4u l=2u
-
-xarray colsink rep on1 on2 on3 on4 on5 off1 off2 off3 off4 off5 vbn vbc vdda 0 bias_array
-vcol col colsink 0
-
-xcol col pc1 pc2 pc3 pc4 pc5 pc6 pc7 pc8 tg rst rs vrst vdda 0 pixel_bank w_sf=2u l_sf=1u
-xrep rep pr1 pr2 pr3 pr4 pr5 pr6 pr7 pr8 tg rst rs vrst vdda 0 pixel_bank w_sf=4u l_sf=2u
-xpc1 pc1 0 photodiode
-xpc2 pc2 0 photodiode
-xpc3 pc3 0 photodiode
-xpc4 pc4 0 photodiode
-xpc5 pc5 0 photodiode
-xpc6 pc6 0 photodiode
-xpc7 pc7 0 photodiode
-xpc8 pc8 0 photodiode
-xpr1 pr1 0 photodiode
-xpr2 pr2 0 photodiode
-xpr3 pr3 0 photodiode
-xpr4 pr4 0 photodiode
-xpr5 pr5 0 photodiode
-xpr6 pr6 0 photodiode
-xpr7 pr7 0 photodiode
-xpr8 pr8 0 photodiode
-
-* imager column line
-ccolumn col 0 1p
-* switched input capacitor as its average load 1/(cin*fclk), bench element, noiseless
-rsc col rep 9.77meg noisy=0
-
-* row lines through driver resistance
-vtg tgs 0 0
-rtg tgs tg 2k
-vrst rsts 0 {vdd}
-rrst rsts rst 2k
-vrs rss 0 {vdd}
-rrs rss rs 2k
-
-* unit steering from the level shifters
-von1 ons1 0 {vdd * ((ph == 1) ? (st == 1) : (st != 1))}
-von2 ons2 0 {vdd * ((ph == 1) ? (st == 2) : (st != 2))}
-von3 ons3 0 {vdd * ((ph == 1) ? (st == 3) : (st != 3))}
-von4 ons4 0 {vdd * ((ph == 1) ? (st == 4) : (st != 4))}
-von5 ons5 0 {vdd * ((ph == 1) ? (st == 5) : (st != 5))}
-voff1 offs1 0 {vdd * ((ph == 1) ? (st != 1) : (st == 1))}
-voff2 offs2 0 {vdd * ((ph == 1) ? (st != 2) : (st == 2))}
-voff3 offs3 0 {vdd * ((ph == 1) ? (st != 3) : (st == 3))}
-voff4 offs4 0 {vdd * ((ph == 1) ? (st != 4) : (st == 4))}
-voff5 offs5 0 {vdd * ((ph == 1) ? (st != 5) : (st == 5))}
-ron1 ons1 on1 5k
-ron2 ons2 on2 5k
-ron3 ons3 on3 5k
-ron4 ons4 on4 5k
-ron5 ons5 on5 5k
-roff1 offs1 off1 5k
-roff2 offs2 off2 5k
-roff3 offs3 off3 5k
-roff4 offs4 off4 5k
-roff5 offs5 off5 5k
 
 .control
 set wr_singlescale

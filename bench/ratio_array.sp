@@ -2,7 +2,10 @@ unit currents of the drawn array at the real column levels in every dem state
 .include spice/bias.sp
 .include spice/pixel.sp
 .include spice/pixel_bank.sp
+.include spice/level_up.sp
+.include spice/ota.sp
 .include bench/photodiode.sp
+.include bench/unit_steering.sp
 .include bench/frontend_board.sp
 .options method=gear reltol=1e-4
 

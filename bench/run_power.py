@@ -53,7 +53,7 @@ def main():
     # the model's bitstream, noise off, beside the analog transients
     work = folder / "model"
     work.mkdir(exist_ok=True)
-    params = model_params.quiet(model_params.corner_params(work))
+    params = model_params.quiet(model_params.corner_params(work)[0])
     bits = folder / "bits.txt"
     run_model.run(run_model.built("verilator"), "verilator", params, 1, SLOT_CYCLES, GAP_CYCLES, 1,
                   work=work, bits=bits)

@@ -3,11 +3,13 @@
 conversions over seeds, and the temperature noise of one conversion.
 
 The noise in the model is sized from .noise of the front end and of the OTA, so every noise
-figure printed here is an estimate. 200 seeds put the standard error of an rms figure at
-1/sqrt(2 * 199), 5 %, or 0.007 C at the 0.15 C limit. Each source's share is the rms of its own
+figure printed here is an estimate. 1,000 seeds put the standard error of an rms figure at
+1/sqrt(2 * 999), 2.2 %, or 0.0027 C at 0.12 C. Each source's share is the rms of its own
 input-referred noise summed over the counted cycles, which the model prints with every code;
 the quantization's share is the code's rms about a plane over inputs spread across one count of
-each phase, without noise. The resolution is the rms of the codes themselves.
+each phase, without noise. The resolution is the rms of the codes themselves, in kelvin through
+the slope of a straight line fitted to the noise-free codes at five temperatures about the
+corner's, each with the front end's levels at that temperature.
 """
 
 import concurrent.futures
@@ -28,12 +30,14 @@ from wrdata import DataError  # noqa: E402
 
 SLOT_CYCLES = 3200
 GAP_CYCLES = 64
-SEEDS = 200
+SEEDS = 1000
+# inputs spread over one count for the quantization's share, without noise
+QUANTIZATION_POINTS = 200
 # seeds run again in Icarus, against Verilator's codes; a full conversion takes Icarus about
 # 30 CPU seconds
 CROSS_CHECK_SEEDS = 1
-# temperature step either side of the corner for its sensitivity
-STEP_K = 10.0
+# temperatures about the corner's for its sensitivity
+OFFSETS_K = (-10.0, -5.0, 5.0, 10.0)
 SOURCES = ("frontend", "ota", "ktc")
 
 
@@ -59,7 +63,7 @@ def rms(values):
     return float(np.std(values, ddof=1))
 
 
-def quantization_spread(folder, params, count=SEEDS):
+def quantization_spread(folder, params, count=QUANTIZATION_POINTS):
     """Rms of the code about a plane, noise off, over inputs spread evenly across one count of
     each phase: phase 1's levels move by (k/count) and phase 2's by (37 k mod count)/count of
     the input that moves a phase count by one, so that the two phases' errors vary apart."""
@@ -80,28 +84,31 @@ def quantization_spread(folder, params, count=SEEDS):
     return rms(np.array(results) - plane @ coefficients)
 
 
-def parameters(folder, temperature, with_sides=True):
-    """This corner's parameters and, with_sides, the front end's at STEP_K either side, the
-    block runs two at a time."""
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    ngspice_run.write_spiceinit(folder)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settled = pool.submit(model_params.settling, folder, header, netlist, vdd)
-        amplifier = pool.submit(model_params.ota, folder, header, netlist, vdd)
-        front = pool.submit(model_params.frontend, folder, header, netlist)
-        sides = [pool.submit(model_params.frontend, folder, header, netlist, temperature + sign * STEP_K, False,
-                             f"_{name}") for sign, name in ((-1, "cold"), (1, "hot"))] if with_sides else []
-        params = model_params.constants(temperature)
-        for part in (front, amplifier, settled):
-            params.update(part.result())
-        sides = [side.result() for side in sides]
+def fitted_slope(temperatures, codes, least=5):
+    """Codes a kelvin of the least-squares line through (temperature, code), from at least
+    least points at distinct temperatures."""
+    temperatures, codes = np.asarray(temperatures, dtype=float), np.asarray(codes, dtype=float)
+    if temperatures.shape != codes.shape or temperatures.ndim != 1:
+        raise BenchError("the temperatures and the codes do not pair up")
+    if np.unique(temperatures).size < least:
+        raise BenchError(f"the sensitivity needs {least} temperatures, not {np.unique(temperatures).size}")
+    if not np.all(np.isfinite(codes)):
+        raise BenchError("a code for the sensitivity is not finite")
+    slope = float(np.polyfit(temperatures, codes, 1)[0])
+    if slope <= 0:
+        raise BenchError(f"the code does not rise with temperature ({codes.tolist()})")
+    return slope
+
+
+def parameters(folder, with_sides=True):
+    """This corner's parameters and, with_sides, the front end's at OFFSETS_K about it."""
+    params, sides = model_params.corner_params(folder, OFFSETS_K if with_sides else ())
     run_model.write_params(folder / "model_params.txt", params)
     return params, sides
 
 
-def one_conversion(folder, temperature):
-    params, _ = parameters(folder, temperature, with_sides=False)
+def one_conversion(folder):
+    params, _ = parameters(folder, with_sides=False)
     (first, second, code), = convert(folder, params)
     print(f"ones1 = {first}")
     print(f"ones2 = {second}")
@@ -110,28 +117,26 @@ def one_conversion(folder, temperature):
 
 def main(arguments):
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-    temperature = float(os.environ["SIGNOFF_TEMP"])
     if arguments == ["--one"]:
-        one_conversion(folder, temperature)
+        one_conversion(folder)
         return 0
     if arguments:
         raise BenchError("usage: run_resolution.py [--one]")
-    params, sides = parameters(folder, temperature)
+    params, sides = parameters(folder)
 
     # sensitivity of this corner's conversion, noise off
+    quiet_code = convert(folder, model_params.quiet(params))[0][2]
     side_codes = []
-    for side in sides:
-        moved = dict(params)
+    for offset, side in zip(OFFSETS_K, sides):
+        moved = dict(params, temperature_k=params["temperature_k"] + offset)
         moved.update(side)
         side_codes.append(convert(folder, model_params.quiet(moved))[0][2])
-    sensitivity = (side_codes[1] - side_codes[0]) / (2 * STEP_K)
-    if sensitivity <= 0:
-        raise BenchError(f"the code does not rise with temperature ({side_codes})")
+    sensitivity = fitted_slope([0.0, *OFFSETS_K], [quiet_code, *side_codes])
 
     # the OTA's finite gain, offset and unsettled steps against an ideal OTA, noise off
     ideal = dict(model_params.quiet(params), ota_gain=1e12, ota_offset_v=0.0, settle_rise=0.0,
                  settle_fall=0.0)
-    ota_shift = convert(folder, model_params.quiet(params))[0][2] - convert(folder, ideal)[0][2]
+    ota_shift = quiet_code - convert(folder, ideal)[0][2]
 
     # Icarus's slow cross-check beside Verilator's seeds
     seeds = range(1, SEEDS + 1)
@@ -147,6 +152,7 @@ def main(arguments):
 
     print(f"seeds = {SEEDS}")
     print(f"sensitivity_codes_per_k = {sensitivity:.4f}")
+    print(f"sensitivity_points = {1 + len(OFFSETS_K)}")
     print(f"code_mean = {np.mean(everything):.3f}")
     print(f"code_rms_est = {rms(everything):.4f}")
     print(f"simulators_agree_seeds = {CROSS_CHECK_SEEDS}")
@@ -154,6 +160,9 @@ def main(arguments):
         print(f"share_{source}_est_c = {rms(shares[source]) / sensitivity:.4f}")
     print(f"share_quantization_c = {quantization / sensitivity:.4f}")
     print(f"ota_shift_c = {ota_shift / sensitivity:.4f}")
+    # the integrator's own settled fractions, for the timing bench's residual_pct on the whole top
+    print(f"settle_rise_pct = {100 * params['settle_rise']:.4f}")
+    print(f"settle_fall_pct = {100 * params['settle_fall']:.4f}")
     print(f"resolution_c = {rms(everything) / sensitivity:.4f}")
     return 0
 

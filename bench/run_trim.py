@@ -3,8 +3,9 @@
 quantizer, a two-point trim at 0 and 65 C, and the trimmed error at the row's temperature.
 
 The model runs with the DC levels as its inputs and an ideal integrator, comparator and
-reference, without noise: the board's levels already carry the switched input capacitor's
-load, and the OTA's gain and settling have shares of their own in the error budget."""
+reference, without noise. The switched input capacitor's load, which the chain and the model
+carry, is a gain that stays constant over temperature because the unit current is PTAT, so the
+trim removes it; the OTA's gain and settling have shares of their own in the error budget."""
 
 import os
 import pathlib
@@ -32,9 +33,7 @@ def deck(header, netlist, temperatures):
     state source, so that each operating point starts from the last one."""
     lines = ["front end at dc for the trim",
              f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'spice/pixel_bank.sp'}",
-             f".include {ROOT / 'bench/photodiode.sp'}",
-             f".include {ROOT / 'bench/frontend_board.sp'}",
+             *model_params.board_includes(),
              ".options method=gear reltol=1e-6",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     for temperature in temperatures:

@@ -46,7 +46,7 @@ def mean_code(folder, params, seed, conversions):
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
-    params, _ = parameters(folder, float(os.environ["SIGNOFF_TEMP"]), with_sides=False)
+    params, _ = parameters(folder, with_sides=False)
     low = at_temperature(folder, params, trim.TRIM_LOW_C)
     high = at_temperature(folder, params, trim.TRIM_HIGH_C)
     exact = {temperature: mean_code(folder, model_params.quiet(at_temperature(folder, params, temperature)),

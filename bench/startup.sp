@@ -1,20 +1,23 @@
 bias start-up from a supply ramp and from the dead state
 .include spice/pixel_bank.sp
 .include bench/photodiode.sp
+.include bench/unit_steering.sp
 .options method=gear reltol=1e-4
 
 * supply ramp from zero after 1 us, its length set by ramp; with dead=1 it stands at vdd
 .param ramp=1u dead=0 col_level=0 rep_level=0
 vdda vdda 0 dc {vdd} pwl(0 {dead*vdd} 1u {dead*vdd} {1u + ramp} {vdd})
 
+vddd vddd 0 {vddd}
+
 xbias vbn vbc iota vcm vrst vdda 0 bias
-* ota input branch on iota, bench estimate of its load
-xota iota iota vdda vdda sg13_hv_pmos w=4u l=2u
+* the ota's input leg on iota, the ota as a follower at vcm
+xota vcm otaout otaout iota vdda 0 ota
 
 xarray col repsink on1 on2 on3 on4 on5 off1 off2 off3 off4 off5 vbn vbc vdda 0 bias_array
 vrep rep repsink 0
 xcol col pc1 pc2 pc3 pc4 pc5 pc6 pc7 pc8 tg rst rs vrst vdda 0 pixel_bank w_sf=2u l_sf=1u
-xrep rep pr1 pr2 pr3 pr4 pr5 pr6 pr7 pr8 tg rst rs vrst vdda 0 pixel_bank w_sf=4u l_sf=2u
+xrep rep pr1 pr2 pr3 pr4 pr5 pr6 pr7 pr8 tg rst rs vrst vdda 0 pixel_bank w_sf=8u l_sf=4u
 xpc1 pc1 0 photodiode
 xpc2 pc2 0 photodiode
 xpc3 pc3 0 photodiode
@@ -34,23 +37,18 @@ xpr8 pr8 0 photodiode
 
 * imager column line
 ccolumn col 0 1p
-* switched input capacitor as its average load 1/(cin*fclk), bench element
-rsc col rep 9.77meg
-
-* row lines and unit steering follow the supply through their drivers, phase 1 state 1
+* row lines follow the supply through their drivers
 rtg tg 0 2k
 rrst vdda rst 2k
 rrs vdda rs 2k
-ron1 vdda on1 5k
-ron2 on2 0 5k
-ron3 on3 0 5k
-ron4 on4 0 5k
-ron5 on5 0 5k
-roff1 off1 0 5k
-roff2 vdda off2 5k
-roff3 vdda off3 5k
-roff4 vdda off4 5k
-roff5 vdda off5 5k
+
+* unit_on from the controller at vddd, phase 1 state 1
+vu1 u1 0 {vddd}
+vu2 u2 0 0
+vu3 u3 0 0
+vu4 u4 0 0
+vu5 u5 0 0
+xsteer u1 u2 u3 u4 u5 on1 on2 on3 on4 on5 off1 off2 off3 off4 off5 vddd vdda 0 unit_steering
 
 * dead state at full supply, held through the operating point and released at t = 0: no
 * current in the core or its outputs, and the sense node low as the running core leaves it,

@@ -5,6 +5,7 @@ header and netlist: nothing is read from an earlier run. The noise figures are e
 .noise, since the transistors are silent in a transient.
 """
 
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -46,26 +47,32 @@ class ParameterError(Exception):
     pass
 
 
+# the front end at DC: both banks, the bias array and the bias, steered through the level
+# shifters, with the OTA's input leg on iota
+FRONTEND_BOARD = ("spice/pixel_bank.sp", "bench/photodiode.sp", "bench/unit_steering.sp", "bench/frontend_board.sp")
+
+
 def _include(path):
     return f".include {ROOT / path}"
 
 
+def board_includes():
+    return [_include(path) for path in FRONTEND_BOARD]
+
+
 def frontend_deck(header, netlist, temperature=None, noise=True, tag=""):
-    """Both banks, the bias array and the bias at DC with the switched input capacitor's load
-    taken out: the ten DEM states as they are, then with 1 nA drawn from COL and from REP for
+    """The front end at DC: the ten DEM states as they are, then with 1 nA drawn from COL and from REP for
     each line's source resistance, a small-signal current at 10 MHz for the line's capacitance,
     and, with noise, .noise of COL less REP in one state of each phase. A temperature other
     than the corner's is set in the deck."""
     lines = ["front end for the model's parameters",
              f".include {header}", f".include {netlist}",
-             _include("spice/pixel_bank.sp"), _include("bench/photodiode.sp"),
-             _include("bench/frontend_board.sp"),
+             *board_includes(),
              "itestcol col 0 dc 0 ac 0",
              "itestrep rep 0 dc 0 ac 0",
              ".options method=gear reltol=1e-6",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
              *([f"option temp={temperature:g}"] if temperature is not None else []),
-             "alter rsc = 1e15",
              f"dc vstate 0 {STATES - 1} 1", f"wrdata model_levels{tag}.txt v(col) v(rep)",
              f"alter itestcol dc = {TEST_CURRENT:g}",
              f"dc vstate 0 {STATES - 1} 1", f"wrdata model_levels_col{tag}.txt v(col) v(rep)",
@@ -200,64 +207,153 @@ def ota(folder, header, netlist, vdd):
             "ota_noise_bw_hz": math.pi / 2 * figures["ugf_phi2_mhz"] * 1e6}
 
 
-# phase edges of one cycle from the phi1e fall that ends phi1, as the phase generator gives them
-# at typ (ns): the early copies switch 0.25 ns ahead of the late ones
-PHASE_EDGES = {"phi1e": (0.0, 253.2), "phi1": (0.25, 253.45),
-               "phi2e": (7.7, 244.65), "phi2": (7.95, 244.9)}
+PHASES = ("phi1e", "phi1", "phi2e", "phi2")
 PERIOD_NS = 488.28125
-EDGE_NS = 1.0
 RESET_CYCLES = 2
 SETTLE_CYCLES = 10
+# the phase generator's run: its last whole period is measured
+EDGE_CYCLES = 4
 
 
-def phase_pwl(name, vdd, inverted=False):
-    """PWL of a phase signal: on through the reset cycles for phi1, off for phi2, then each
-    cycle's edges; inverted gives its complement."""
-    fall, rise = PHASE_EDGES[name] if name.startswith("phi1") else PHASE_EDGES[name][::-1]
+def edges_deck(header, netlist, vdd, vddd):
+    """The clock's and run's level shifters and the phase generator at the corner, driving the
+    integrator's switches and the reference multiplexer's gates as in the analog top."""
+    lines = ["phase generator edges for the model's parameters",
+             f".include {header}", f".include {netlist}", _include("spice/integrator.sp"),
+             "vdda vdda 0 {vdd}",
+             "vddd vddd 0 {vddd}",
+             "xbias vbn vbc iota vcm vrst vdda 0 bias",
+             "cwi iota 0 10f",
+             "cwv vcm 0 20f",
+             "* clock through its source impedance, run high, the integrator held in reset so that its",
+             "* summing node has a dc path",
+             f"vclock clk_s 0 pulse({vddd:.4g} 0 {PERIOD_NS / 4:.4f}n 1n 1n {PERIOD_NS / 2 - 1:.4f}n {PERIOD_NS:.5f}n)",
+             "rclock clk_s clk_l 200",
+             "rrun vddd run_l 1k",
+             "rrstint vddd rstint_l 1k",
+             "xclk clk_l clk clkb vddd vdda 0 level_up",
+             "xrun run_l run runb vddd vdda 0 level_up",
+             "xrstint rstint_l rstint rstintb vddd vdda 0 level_up",
+             "xphase clk clkb run runb phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb strobe vdda 0 phase_generator",
+             "* lines at mid-supply through a follower's resistance, reference plate on its source",
+             "rcol vcm col 100k",
+             "rrep vcm rep 100k",
+             "rfb 0 fbp 2k",
+             "xint col rep fbp vcm out phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb rstint rstintb iota "
+             "vdda 0 integrator",
+             "* the reference multiplexer's selects and the comparator's tail on the phases and the strobe",
+             "cmux1 phi1 0 6f",
+             "cmux2 phi2 0 6f",
+             "cstrobe strobe 0 10f",
+             "* wire estimates as in the analog top",
+             *[f"cw_{name} {name} 0 5f" for name in ("phi1", "phi1b", "phi1e", "phi1eb", "phi2", "phi2b", "phi2e",
+                                                      "phi2eb", "strobe", "clk", "clkb", "run", "runb")],
+             ".options method=gear reltol=1e-4",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+             f"tran 0.05n {EDGE_CYCLES * PERIOD_NS:.3f}n 0 0.5n",
+             "wrdata model_edges.txt " + " ".join(f"v({name})" for name in PHASES),
+             "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def edges_from(path, vdd, period_ns=PERIOD_NS):
+    """Each phase's (fall, rise, transition) in ns over the run's last whole period, from the
+    phi1e fall that ends phi1; a transition is the time from 10 % to 90 % of vdd, the worse of
+    the phase's two edges."""
+    table = read_table(path)
+    time = column(table, "time", path) * 1e9
+    level = vdd / 2
+    phi1e = column(table, "v(phi1e)", path)
+    starts = timing.crossings(time, phi1e, level, rising=False)
+    starts = starts[starts + period_ns <= time[-1]]
+    if starts.size < 1:
+        raise ParameterError(f"{path}: phi1e never ended within a whole period of the run's end")
+    begin = starts[-1]
+    edges = {}
+    for name in PHASES:
+        signal = column(table, f"v({name})", path)
+        times = []
+        for rising in (False, True):
+            found = timing.crossings(time, signal, level, rising)
+            # every edge lies within a few tens of ns after phi1e's fall or before the next one
+            found = found[(found >= begin - 0.02 * period_ns) & (found < begin + 0.98 * period_ns)]
+            if found.size != 1:
+                raise ParameterError(f"{path}: {name} {'rose' if rising else 'fell'} {found.size} times "
+                                     f"in the last period")
+            low = timing.crossings(time, signal, 0.1 * vdd, rising)
+            high = timing.crossings(time, signal, 0.9 * vdd, rising)
+            first, last = (low, high) if rising else (high, low)
+            before = first[first <= found[0]]
+            after = last[last >= found[0]]
+            if not before.size or not after.size:
+                raise ParameterError(f"{path}: {name} has no whole edge in the last period")
+            times.append((found[0] - begin, after[0] - before[-1]))
+        (fall, fall_edge), (rise, rise_edge) = times
+        edges[name] = (fall, rise, max(fall_edge, rise_edge))
+    return edges
+
+
+def phase_edges(folder, header, netlist, vdd, vddd):
+    ngspice_run.run(folder, "model_edges", edges_deck(header, netlist, vdd, vddd))
+    return edges_from(pathlib.Path(folder) / "model_edges.txt", vdd)
+
+
+def phase_pwl(name, vdd, edges, inverted=False):
+    """PWL of a phase signal with the phase generator's edges: on through the reset cycles for
+    phi1, off for phi2, then each cycle's edges; inverted gives its complement."""
+    fall, rise, ramp = edges[name]
     high, low = (0.0, vdd) if inverted else (vdd, 0.0)
     first = name.startswith("phi1")
     points = [(0.0, high if first else low)]
     for cycle in range(RESET_CYCLES, SETTLE_CYCLES):
         begin = cycle * PERIOD_NS
         if first:
-            points += [(begin + fall, high), (begin + fall + EDGE_NS, low),
-                       (begin + rise, low), (begin + rise + EDGE_NS, high)]
+            points += [(begin + fall, high), (begin + fall + ramp, low),
+                       (begin + rise, low), (begin + rise + ramp, high)]
         else:
-            points += [(begin + rise, low), (begin + rise + EDGE_NS, high),
-                       (begin + fall, high), (begin + fall + EDGE_NS, low)]
+            points += [(begin + rise, low), (begin + rise + ramp, high),
+                       (begin + fall, high), (begin + fall + ramp, low)]
     return "pwl(" + " ".join(f"{time:.3f}n {level:.4g}" for time, level in points) + ")"
 
 
-def settling_deck(header, netlist, vdd):
-    """The integrator (OTA and switch network) on its own bias block, lines at one level, the
-    reference plate moved by vref in alternate directions each phi2, and the switches driven
-    with the phase generator's edges; the integrator is reset for the first two cycles."""
-    # the reference plate turns over in the non-overlap window before each phi2
+def settling_deck(header, netlist, vdd, edges, front):
+    """The integrator (OTA and switch network) on its own bias block, driven with the phase
+    generator's edges; the column and replica at phase 1's first state, each through its
+    source resistance with the line's capacitance, as the front end gives them at the corner;
+    the reference plate moved by vref in alternate directions as phi2 closes; the integrator
+    reset for the first two cycles."""
+    phi2_rise, phi2_ramp = edges["phi2"][1], edges["phi2"][2]
     reference = [(0.0, 0.0)]
     for cycle in range(RESET_CYCLES, SETTLE_CYCLES):
-        turn = cycle * PERIOD_NS + 4.0
+        turn = cycle * PERIOD_NS + phi2_rise
         level = VREF if cycle % 2 == 0 else 0.0
-        reference += [(turn, VREF - level), (turn + EDGE_NS, level)]
-    release = RESET_CYCLES * PERIOD_NS - 4.0
+        reference += [(turn, VREF - level), (turn + phi2_ramp, level)]
+    # the reset opens with phi1e's fall at the end of the second cycle
+    release = RESET_CYCLES * PERIOD_NS + edges["phi1e"][0] - edges["phi1e"][2]
+    ramp = edges["phi1e"][2]
+    capacitance = front["line_tau_s"] / front["rcol_1"]
     lines = ["integrator settling for the model's parameters",
              f".include {header}", f".include {netlist}", _include("spice/integrator.sp"),
              "vdda vdda 0 {vdd}",
              "xbias vbn vbc iota vcm vrst vdda 0 bias",
              "cwi iota 0 10f",
              "cwv vcm 0 20f",
-             "* column and replica at one level through a follower's resistance and the reservoir",
-             "vfront front 0 1.0",
-             "rcol front col 500k", "ccol col 0 3p",
-             "rrep front rep 500k", "crep rep 0 3p",
+             f"vcolumn colsource 0 {front['col_1']:.9g}",
+             f"rcol colsource col {front['rcol_1']:.6g}",
+             f"ccol col 0 {capacitance:.6g}",
+             f"vreplica repsource 0 {front['rep_1']:.9g}",
+             f"rrep repsource rep {front['rrep_1']:.6g}",
+             f"crep rep 0 {capacitance:.6g}",
              "vref fbs 0 pwl(" + " ".join(f"{time:.3f}n {level:.4g}" for time, level in reference) + ")",
+             "* the reference's source and the multiplexer's switch",
              "rfb fbs fbp 2k",
              "* comparator input and wire",
              "cout out 0 25f",
-             f"vrstint rstint 0 pwl(0 {vdd:.4g} {release:.3f}n {vdd:.4g} {release + EDGE_NS:.3f}n 0)",
-             f"vrstintb rstintb 0 pwl(0 0 {release:.3f}n 0 {release + EDGE_NS:.3f}n {vdd:.4g})"]
-    for name in PHASE_EDGES:
-        lines.append(f"v{name} {name} 0 {phase_pwl(name, vdd)}")
-        lines.append(f"v{name}b {name}b 0 {phase_pwl(name, vdd, inverted=True)}")
+             f"vrstint rstint 0 pwl(0 {vdd:.4g} {release:.3f}n {vdd:.4g} {release + ramp:.3f}n 0)",
+             f"vrstintb rstintb 0 pwl(0 0 {release:.3f}n 0 {release + ramp:.3f}n {vdd:.4g})"]
+    for name in PHASES:
+        lines.append(f"v{name} {name} 0 {phase_pwl(name, vdd, edges)}")
+        lines.append(f"v{name}b {name}b 0 {phase_pwl(name, vdd, edges, inverted=True)}")
     lines += ["xint col rep fbp vcm out phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb rstint rstintb iota "
               "vdda 0 integrator",
               ".options method=gear reltol=1e-4",
@@ -268,11 +364,13 @@ def settling_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
-def settling(folder, header, netlist, vdd):
-    """Residual of each sign when phi2e opens, from the integrator's own transient: the worst
-    over the cycles after the first two, as the timing bench reads it on the whole top."""
+def settling(folder, header, netlist, vdd, vddd, front):
+    """Residual of each sign when phi2e opens, from the integrator's own transient on the phase
+    generator's edges and the front end's lines (front, from frontend()): the worst over the
+    cycles after the first two, as the timing bench reads it on the whole top."""
     folder = pathlib.Path(folder)
-    ngspice_run.run(folder, "model_settling", settling_deck(header, netlist, vdd))
+    edges = phase_edges(folder, header, netlist, vdd, vddd)
+    ngspice_run.run(folder, "model_settling", settling_deck(header, netlist, vdd, edges, front))
     return settling_from(folder / "model_settling.txt", vdd)
 
 
@@ -311,13 +409,22 @@ def quiet(params):
     return dict(params, noise_frontend=0, noise_ota=0, noise_ktc=0)
 
 
-def corner_params(folder):
-    """Every parameter of the model at the run's corner, from this run's block simulations."""
+def corner_params(folder, offsets_k=()):
+    """Every parameter of the model at the run's corner, from this run's block simulations two at
+    a time, with the front end's levels, noise off, at each of offsets_k (K) from the corner's
+    temperature: (parameters, [levels at each offset])."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
+    temperature = float(os.environ["SIGNOFF_TEMP"])
     ngspice_run.write_spiceinit(folder)
-    params = constants(float(os.environ["SIGNOFF_TEMP"]))
-    params.update(frontend(folder, header, netlist))
-    params.update(ota(folder, header, netlist, vdd))
-    params.update(settling(folder, header, netlist, vdd))
-    return params
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        front = pool.submit(frontend, folder, header, netlist)
+        amplifier = pool.submit(ota, folder, header, netlist, vdd)
+        params = constants(temperature)
+        params.update(front.result())
+        settled = pool.submit(settling, folder, header, netlist, vdd, vddd, dict(params))
+        sides = [pool.submit(frontend, folder, header, netlist, temperature + offset, False, f"_{index}")
+                 for index, offset in enumerate(offsets_k)]
+        params.update(amplifier.result())
+        params.update(settled.result())
+        return params, [side.result() for side in sides]

@@ -34,10 +34,15 @@ def level_at(points, time):
     return float(np.interp(time, times, levels))
 
 
+# (fall, rise, transition) in ns from the phi1e fall that ends phi1
+PHASE_EDGES = {"phi1e": (0.0, 253.2, 0.4), "phi1": (0.25, 253.45, 0.5),
+               "phi2e": (244.65, 7.7, 0.4), "phi2": (244.9, 7.95, 0.5)}
+
+
 def test_phases_never_overlap_and_complements_are_inverted():
-    phi1 = edges(model_params.phase_pwl("phi1", 3.3))
-    phi2 = edges(model_params.phase_pwl("phi2", 3.3))
-    phi2b = edges(model_params.phase_pwl("phi2", 3.3, inverted=True))
+    phi1 = edges(model_params.phase_pwl("phi1", 3.3, PHASE_EDGES))
+    phi2 = edges(model_params.phase_pwl("phi2", 3.3, PHASE_EDGES))
+    phi2b = edges(model_params.phase_pwl("phi2", 3.3, PHASE_EDGES, inverted=True))
     for time in np.arange(0, model_params.SETTLE_CYCLES * model_params.PERIOD_NS, 0.25):
         assert min(level_at(phi1, time), level_at(phi2, time)) < 0.1
         assert level_at(phi2, time) + level_at(phi2b, time) == pytest.approx(3.3)
@@ -87,3 +92,48 @@ def test_settling_without_its_waveform_fails(tmp_path):
     (tmp_path / "short.txt").write_text("time v(xint.vg)\n0 1.65\n1e-9 1.65\n")
     with pytest.raises(DataError):
         model_params.settling_from(tmp_path / "short.txt", 3.3)
+
+
+def edges_table(path, shift_ns=0.0, phi2_ramp_ns=0.4, missing=None):
+    """Four periods of phases built from PHASE_EDGES, moved by shift_ns, each edge a straight
+    ramp of 0.4 ns (phi2's of phi2_ramp_ns); missing drops a column."""
+    period = model_params.PERIOD_NS
+    time = np.arange(0.0, 4 * period, 0.01)
+    columns = {}
+    for name, (fall, rise, _) in PHASE_EDGES.items():
+        ramp = phi2_ramp_ns if name == "phi2" else 0.4
+        local = (time - shift_ns) % period
+        up = np.clip((local - rise) / ramp + 0.5, 0, 1)
+        down = np.clip((local - fall) / ramp + 0.5, 0, 1)
+        if rise > fall:
+            level = 1 - down + up
+        else:
+            level = up - down
+        columns[f"v({name})"] = 3.3 * np.clip(level, 0, 1)
+    names = [name for name in columns if name != missing]
+    with open(path, "w") as handle:
+        handle.write("time " + " ".join(names) + "\n")
+        for index in range(time.size):
+            handle.write(f"{time[index] * 1e-9:.12e} " + " ".join(f"{columns[name][index]:.6e}" for name in names)
+                         + "\n")
+
+
+def test_edges_are_read_from_the_phi1e_fall(tmp_path):
+    path = tmp_path / "model_edges.txt"
+    edges_table(path, shift_ns=100.0, phi2_ramp_ns=1.2)
+    measured = model_params.edges_from(path, 3.3)
+    for name, (fall, rise, _) in PHASE_EDGES.items():
+        ramp = 1.2 if name == "phi2" else 0.4
+        assert measured[name][0] == pytest.approx(fall, abs=0.02)
+        assert measured[name][1] == pytest.approx(rise, abs=0.02)
+        assert measured[name][2] == pytest.approx(0.8 * ramp, abs=0.03)
+
+
+def test_edges_without_a_phase_fail(tmp_path):
+    path = tmp_path / "model_edges.txt"
+    edges_table(path, missing="v(phi2e)")
+    with pytest.raises(DataError):
+        model_params.edges_from(path, 3.3)
+    (tmp_path / "flat.txt").write_text("time v(phi1e) v(phi1) v(phi2e) v(phi2)\n0 0 0 0 0\n1e-6 0 0 0 0\n")
+    with pytest.raises(model_params.ParameterError):
+        model_params.edges_from(tmp_path / "flat.txt", 3.3)
