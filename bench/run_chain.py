@@ -292,6 +292,15 @@ def parse_levels(text):
     return levels
 
 
+def cosimulator_model(name, compiled, folder):
+    """The d_cosim model of a module compiled by Icarus, named by its path from the run folder:
+    ngspice lowercases sim_args, and a path with a capital letter then names no file."""
+    path = os.path.relpath(compiled, folder)
+    if path != path.lower():
+        raise BenchError(f"the co-simulator's path from the run folder, {path}, holds a capital letter")
+    return f'.model {name} d_cosim simulation="ivlng" sim_args=["{path}"]'
+
+
 def ic_values(values, kinds, sample=0):
     """Every node voltage at one sample, but for nodes that bench sources, bridges or probes drive."""
     nodes = {}
@@ -322,7 +331,7 @@ class Chain:
         self.folder = pathlib.Path(folder).resolve()
         self.header = os.environ["SIGNOFF_HEADER"]
         self.netlist = os.environ["SIGNOFF_NETLIST"]
-        self.vddd = float(os.environ.get("SIGNOFF_VDDD", "1.2"))
+        self.vddd = float(os.environ["SIGNOFF_VDDD"])
 
     def compile_controller(self):
         command = ["iverilog", "-g2012", "-o", str(self.folder / "controller"),
@@ -373,10 +382,10 @@ class Chain:
                   for phase in (1, 2) for slot in range(SLOTS)]
         return parse_levels(log), starts
 
-    def transient_deck(self, name, initial, bounds, step_ns, top, method, extra, held):
-        """One run with the co-simulated controller, from bounds[0] to bounds[1] periods, each a
-        quarter period before a falling edge; held is the controller's (run, int_reset, unit_on)
-        at the start."""
+    def transient_deck(self, folder, name, initial, bounds, step_ns, top, method, extra, held):
+        """One run in folder with the co-simulated controller, from bounds[0] to bounds[1]
+        periods, each a quarter period before a falling edge; held is the controller's (run,
+        int_reset, unit_on) at the start."""
         stop = (bounds[1] - bounds[0]) * PERIOD
         low, high = 0.4 * self.vddd, 0.6 * self.vddd
         pins = [("slot", bit, SLOT_CYCLES >> bit & 1) for bit in range(11, -1, -1)]
@@ -405,7 +414,7 @@ class Chain:
             "ainputs [rst_n start bit] [drst_n dstart dbit] inputs",
             f".model inputs adc_bridge in_low={low:.4g} in_high={high:.4g} rise_delay=50p fall_delay=50p",
             f"acontroller [dclk drst_n dstart {digital} dbit] [drun dreset dunit4 dunit3 dunit2 dunit1 dunit0 ddone] controller",
-            f'.model controller d_cosim simulation="ivlng" sim_args=["{self.folder / "controller"}"]',
+            cosimulator_model("controller", self.folder / "controller", folder),
             "aoutputs [drun dreset dunit4 dunit3 dunit2 dunit1 dunit0] "
             "[run_x int_reset_x unit_on4_x unit_on3_x unit_on2_x unit_on1_x unit_on0_x] outputs",
             f".model outputs dac_bridge out_low=0 out_high={self.vddd} t_rise=100p t_fall=100p",
@@ -453,7 +462,7 @@ class Chain:
             # first try's options take the rest of the slot again
             if count > 1:
                 target = min(target, retry_end(start))
-            deck = self.transient_deck(name, initial, (start, target), step_ns, top, method, extra, held)
+            deck = self.transient_deck(folder, name, initial, (start, target), step_ns, top, method, extra, held)
             if raw.exists():
                 raw.unlink()
             try:
@@ -597,7 +606,7 @@ def model_counts(folder):
     """Both phase counts of the real-number model on this corner's parameters, noise off."""
     work = pathlib.Path(folder) / "model"
     work.mkdir(exist_ok=True)
-    params = model_params.quiet(model_params.corner_params(work))
+    params = model_params.quiet(model_params.corner_params(work)[0])
     (first, second, _), = run_model.run(run_model.built("verilator"), "verilator", params, 1, SLOT_CYCLES,
                                         GAP_CYCLES, 1, work=work)
     return first, second

@@ -187,6 +187,7 @@ def test_cut_raw_file_fails():
 def test_offset_top_moves_only_the_integrator_input(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_VDDD", "1.2")
     bench = chain.Chain(tmp_path)
     text = bench.offset_top().read_text()
     original = (ROOT / "spice" / "pixtherm.sp").read_text()
