@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Error budget of the trimmed temperature reading.
+"""Error budgets of the temperature reading: the trimmed error and the resolution.
 
-Each share is written as an error curve e(T) over the operating range, put through
-the same two-point trim as the product (0 and 65 C), and stated at -20 and 85 C.
-Systematic shares add linearly, random ones by root-sum-square. Figures come from
-the benches' printed output (name = value lines); a share whose bench is not built
-yet takes the architecture's allowance and says so.
+Each share of the trimmed error is written as an error curve e(T) over the operating range,
+put through the same two-point trim as the product (0 and 65 C), and stated at -20 and 85 C.
+Systematic shares add linearly, random ones by root-sum-square. The resolution's shares are
+rms noise of one conversion in C, which add by root-sum-square. Figures come from the
+benches' printed output (name = value lines); a share whose bench is not built yet takes its
+allowance and says so.
 """
 
 import argparse
@@ -30,6 +31,19 @@ ALLOWANCE_OTA_C = 0.2
 ALLOWANCE_MISMATCH_C = 0.7
 ALLOWANCE_RATIO_C = 0.1
 QUANTIZATION_CODE_RMS = 0.41
+
+# resolution of one conversion, C rms: the limit, the design's target under it, and each
+# share's allowance. Quantization is fixed by N = 16,000 and the column's followers are the
+# imager's own pixels; the OTA and the replica's followers are sized to their allowances
+RESOLUTION_LIMIT_C = 0.15
+RESOLUTION_TARGET_C = 0.12
+RESOLUTION_ALLOWANCES_C = (
+    ("quantization", "share_quantization_c", 0.064),
+    ("kT/C of Cin and Cfb", "share_ktc_est_c", 0.056),
+    ("OTA, thermal and flicker", "share_ota_est_c", 0.030),
+    # column followers 0.054, replica followers 0.020, unit sinks 0.030, white 0.010
+    ("front end, COL less REP", "share_frontend_est_c", 0.0657),
+)
 
 
 def codes_per_kelvin(slot_cycles=SLOT_CYCLES):
@@ -119,6 +133,16 @@ def shares(figures):
     return rows
 
 
+def resolution_shares(figures):
+    """Rows of (name, allowance, worst figure over the corners or None) for the resolution."""
+    return [(name, allowance, max(figures[figure]) if figure in figures else None)
+            for name, figure, allowance in RESOLUTION_ALLOWANCES_C]
+
+
+def root_sum_square(values):
+    return math.sqrt(sum(value * value for value in values))
+
+
 def total(rows, with_noise=False):
     """Sum at both ends, or None where a share it needs is not stated."""
     result = []
@@ -159,6 +183,19 @@ def main(argv=None):
     print(f"{'total (DC row)':<28}{'':<12}{cell(cold)}{cell(hot)}  limit {LIMIT_C} C, 3 sigma")
     cold, hot = total(rows, with_noise=True)
     print(f"{'total with noise':<28}{'':<12}{cell(cold)}{cell(hot)}  datasheet accuracy")
+
+    print()
+    print(f"{'resolution share (C rms)':<28}{'allowance':>10}{'worst':>8}")
+    resolution = resolution_shares(figures)
+    for name, allowance, worst in resolution:
+        over = "  over its allowance" if worst is not None and worst > allowance else ""
+        print(f"{name:<28}{allowance:10.4f}{cell(worst)}{over}")
+    worst = [row[2] for row in resolution]
+    measured = None if None in worst else root_sum_square(worst)
+    print(f"{'root-sum-square':<28}{root_sum_square(row[1] for row in resolution):10.4f}{cell(measured)}"
+          f"  target {RESOLUTION_TARGET_C} C, limit {RESOLUTION_LIMIT_C} C")
+    if "resolution_c" in figures:
+        print(f"{'resolution_c, worst corner':<28}{'':>10}{cell(max(figures['resolution_c']))}")
     return 0
 
 

@@ -57,3 +57,21 @@ def test_garbled_log_fails(tmp_path):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         budget.main([str(tmp_path / "missing.log")])
+
+
+def test_resolution_allowances_meet_the_target_with_room_for_sampling():
+    allowances = [row[1] for row in budget.resolution_shares({})]
+    assert budget.root_sum_square(allowances) <= budget.RESOLUTION_TARGET_C * 0.95
+    assert all(row[2] is None for row in budget.resolution_shares({}))
+
+
+def test_resolution_share_takes_the_worst_corner_in_either_order():
+    one = budget.resolution_shares(budget.parse_figures("share_ota_est_c = 0.03\nshare_ota_est_c = 0.08\n"))
+    two = budget.resolution_shares(budget.parse_figures("share_ota_est_c = 0.08\nshare_ota_est_c = 0.03\n"))
+    rows = {row[0]: row for row in one}
+    assert rows["OTA, thermal and flicker"][2] == pytest.approx(0.08)
+    assert one == two
+
+
+def test_root_sum_square():
+    assert budget.root_sum_square([0.03, 0.04]) == pytest.approx(0.05)
