@@ -14,7 +14,7 @@ CROSSINGS_CORNERS := slow_cold fast_hot_low slow_cold_bcs fast_cold_wcs typ slow
 # because it ran over 20 CPU minutes at typ alone
 CROSSINGS_BENCHES := startup ota frontend comparator timing
 
-.PHONY: all chain chain_checks model model_build trim_noise plots sim test pytest signoff pending budget venv lock clean layout layout_png crossings flow flow_power
+.PHONY: all chain chain_checks model model_build trim_noise plots sim test pytest signoff pending budget venv lock clean layout layout_drc layout_png crossings flow flow_power
 
 all: test
 
@@ -75,6 +75,22 @@ layout:
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias_array.tcl </dev/null >build/layout/magic.log 2>&1
 	@test -s build/layout/bias_array.gds || { tail -n 20 build/layout/magic.log; echo "layout: magic wrote no GDS"; exit 1; }
+
+# Magic's full DRC on the array's GDS, rule by rule; it fails on any error of a rule that
+# layout/bias_array_drc.tcl does not exempt, LU.b among them, and on a report cut short
+layout_drc: layout
+	rm -f build/layout/bias_array_drc.txt
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/bias_array_drc.tcl </dev/null >build/layout/magic_drc.log 2>&1
+	@grep -qx "end of check" build/layout/bias_array_drc.txt 2>/dev/null || \
+	  { tail -n 20 build/layout/magic_drc.log; echo "layout_drc: the check did not run to its end"; exit 1; }
+	@cat build/layout/bias_array_drc.txt
+	@awk '$$0 == "end of check" { done = 1; next } \
+	  $$1 !~ /^(blocking|exempt)$$/ || $$2 !~ /^[0-9]+$$/ { print "layout_drc: unread line: " $$0; bad = 1; next } \
+	  $$1 == "blocking" && /\(LU\.b\)$$/ { latchup = 1 } \
+	  $$1 == "blocking" && $$2 > 0 { print "layout_drc: " $$2 " errors of " substr($$0, index($$0, $$3)); bad = 1 } \
+	  END { if (!done) print "layout_drc: the check did not run to its end"; \
+	    if (!latchup) print "layout_drc: no count for LU.b"; exit !(done && latchup && !bad) }' \
+	  build/layout/bias_array_drc.txt
 
 # the controller through the kit's stock OpenROAD flow, RTL to the finished database in
 # build/flow, on NUM_CORES cores (2 unless set)

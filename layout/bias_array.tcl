@@ -31,12 +31,19 @@ device reservoir cap_cmim w 36.5 l 36.5
 
 load bias_array
 
-# rows from the bottom: a dummy, units 1 to 6, the same units mirrored, a dummy. each unit is
-# drawn as two halves (mirror 2/20, cascode 1/1) in rows mirrored about the centre, so the six
-# share one centroid. the first row of a unit holds its column switch, the second its dump switch.
+# rows from the bottom: a dummy, units 1 to 6, a substrate tap strip, the same units mirrored, a
+# dummy. each unit is drawn as two halves (mirror 2/20, cascode 1/1) in rows mirrored about the
+# strip, so the six share one centroid. the first row of a unit holds its column switch, the
+# second its dump switch.
 set pitch 3.0
 set order {1 2 3 4 5 6 6 5 4 3 2 1}
 set rows [llength $order]
+set ycentre [expr {($rows / 2 + 1) * $pitch}]
+set ydummy [expr {($rows + 2) * $pitch}]
+proc rowy {i} {
+    set slot [expr {$i < $::rows / 2 ? $i + 1 : $i + 2}]
+    expr {$slot * $::pitch}
+}
 set first {1 {on1 col} 2 {on2 col} 3 {on3 col} 4 {on4 col} 5 {on5 col} 6 {vdda rep}}
 set second {1 {off1 vdda} 2 {off2 vdda} 3 {off3 vdda} 4 {off4 vdda} 5 {off5 vdda} 6 {vssa vdda}}
 
@@ -57,8 +64,7 @@ proc buspaint {net layer y1 y2} {
 }
 
 # dummies: gate, drain and source on vssa, so they stay off
-foreach row [list 0 [expr {$rows + 1}]] {
-    set y [expr {$row * $pitch}]
+foreach y [list 0 $ydummy] {
     set top [expr {$y + [gate 2] + 0.145}]
     set bottom [expr {$y - [gate 2] - 0.145}]
     place mirror $xmirror $y
@@ -70,7 +76,7 @@ foreach row [list 0 [expr {$rows + 1}]] {
 set seen {}
 for {set i 0} {$i < $rows} {incr i} {
     set unit [lindex $order $i]
-    set y [expr {($i + 1) * $pitch}]
+    set y [rowy $i]
     set lo [expr {$y - 0.25}]
     set hi [expr {$y + 0.25}]
     if {$unit in $seen} {
@@ -116,16 +122,16 @@ for {set i 0} {$i < $rows} {incr i} {
 
 # unit tracks join the two halves' mirror drains and cascode drains
 for {set unit 1} {$unit <= 6} {incr unit} {
-    set a [expr {[lsearch $order $unit] + 1}]
-    set b [expr {[lsearch -start $a $order $unit] + 1}]
+    set a [lsearch $order $unit]
+    set b [lsearch -start [expr {$a + 1}] $order $unit]
     foreach x [list [mtrack $unit] [ctrack $unit]] {
-        rect m2 [expr {$x - 0.15}] [expr {$a * $pitch - 0.25}] [expr {$x + 0.15}] [expr {$b * $pitch + 0.25}]
+        rect m2 [expr {$x - 0.15}] [expr {[rowy $a] - 0.25}] [expr {$x + 0.15}] [expr {[rowy $b] + 0.25}]
     }
 }
 
 # gate straps, clear of the dummies
-set ybottom [expr {$pitch - [gate 2] - 0.145}]
-set ytop [expr {$rows * $pitch + [gate 2] + 0.145}]
+set ybottom [expr {[rowy 0] - [gate 2] - 0.145}]
+set ytop [expr {[rowy [expr {$rows - 1}]] + [gate 2] + 0.145}]
 rect m2 [expr {$xmirror - 0.15}] $ybottom [expr {$xmirror + 0.15}] $ytop
 rect m2 [expr {$xcascode - 0.15}] $ybottom [expr {$xcascode + 0.15}] $ytop
 
@@ -134,7 +140,7 @@ foreach net {col rep vdda} {
 }
 
 # reservoirs beside the array: top plate to col or rep through a via stack, bottom plate to the ring
-set ycap [expr {($rows + 1) * $pitch / 2.0}]
+set ycap $ycentre
 set half 18.85
 set stack 2.0
 set xstack(col) 28.6
@@ -144,7 +150,7 @@ set xcap(rep) [expr {$xstack(rep) + $stack + 1.5 + $half}]
 set yline(col) $ycap
 set yline(rep) [expr {$ycap + 1.5}]
 set xring [expr {$xcap(rep) + $half + 1.5}]
-set yring [expr {($rows + 1) * $pitch + 2.2}]
+set yring [expr {$ydummy + 2.2}]
 
 foreach net {col rep} {
     place reservoir $xcap($net) $ycap
@@ -166,6 +172,11 @@ foreach net {col rep} {
         rect $layer [expr {$xcap($net) - 0.5}] -2.35 [expr {$xcap($net) + 0.5}] -2.05
     }
 }
+
+# tap strip on the centre line, joined to the ring's left side. without it the N+ of the centre
+# rows lies just over the 20 um from a substrate tie that rule LU.b allows
+box values -11.4 [expr {$ycentre - 0.15}] [expr {$xswitch + 1.0}] [expr {$ycentre + 0.15}]
+sg13g2::hvsubconn_draw
 
 # substrate ring on vssa around everything
 set ymax [expr {$yring + 0.15}]
