@@ -12,13 +12,13 @@ Floorplan
 ---------
 
 The six mirror devices (4/20 um) are each split into two 2/20 um halves, placed in a single
-column of rows with a pitch of 3 um. The halves of every unit sit in rows mirrored about the
-centre of the column, so the six units share one centroid and a linear gradient along the column
-moves them all alike. The replica unit takes the two rows next to the centre. The cascodes (2/1
-um) are split the same way into 1/1 um halves and placed in a second column, each beside its own
-mirror half. The switches (1/0.5 um) are not split. The first row of a unit holds its column
-switch and the mirrored row its dump switch, so a unit's cascode node passes through both of its
-rows.
+column of rows with a pitch of 3 um. A p+ substrate tap strip on vssa takes the row at the
+centre of the column, and the halves of every unit sit in rows mirrored about it, so the six
+units share one centroid and a linear gradient along the column moves them all alike. The
+replica unit takes the two rows next to the strip. The cascodes (2/1 um) are split the same way
+into 1/1 um halves and placed in a second column, each beside its own mirror half. The switches
+(1/0.5 um) are not split. The first row of a unit holds its column switch and the mirrored row
+its dump switch, so a unit's cascode node passes through both of its rows.
 
 .. list-table::
    :header-rows: 1
@@ -28,18 +28,22 @@ rows.
      - unit
      - switch
      - note
-   * - 13
+   * - 14
      - dummy
      -
      - mirror 2/20 um, gate, drain and source on vssa
-   * - 12 to 8
+   * - 13 to 9
      - 1 to 5
      - xd1 to xd5 (off1 to off5, drain vdda)
      - second halves
-   * - 7
+   * - 8
      - 6 (replica)
      - xd6 (gate vssa, drain vdda)
      - idle dump switch of the replica
+   * - 7
+     - tap strip
+     -
+     - p+ substrate tap on vssa, joined to the tap ring
    * - 6
      - 6 (replica)
      - xs6 (gate vdda, drain rep)
@@ -58,6 +62,14 @@ inner ones. Their gates are tied to vssa, with drain and source, so they are off
 current. LVS drops them as shorted devices, and the schematic has no dummy. The cascode and
 switch columns have no dummies.
 
+The tap strip runs from the left side of the tap ring, which it joins, across the mirror,
+cascode and switch columns. Rule LU.b allows at most 20 um from any part of an N+ area to a
+substrate tie. Without the strip the N+ areas of the centre rows at the right end of the
+mirrors, and those of their cascodes and switches, reach 20.98 um from the ring. With it every
+N+ area is within about 11.4 um of a tie. The two rows next to the strip both belong to the
+replica, so both of its halves have the strip as a neighbour where every other half has a mirror
+half or a dummy.
+
 The two 2 pF cap_cmim reservoirs (36.5 um square) are placed beside the array, the col reservoir
 nearer to it. The kit's own parameter check for cap_cmim would clamp the side to 30 um for the
 metal slot rule, so the script calls the draw procedure without it. The KLayout deck leaves metal
@@ -74,7 +86,8 @@ rows), the vbn and vbc gate straps over the middle of the mirror and cascode col
 rep and vdda buses on the right. Both straps stop short of the dummies. The switch gates step up
 to Metal3 and leave to the right. The col and rep buses reach the reservoirs' top plates on Metal3
 and a stack up to TopMetal1, and the bottom plates reach the tap ring through a stack down to
-Metal1. The rep line passes under the col reservoir's bottom plate.
+Metal1. The rep line passes under the col reservoir's bottom plate. The tap strip's Metal1 meets
+the ring's left side, which Via1 joins to the vssa bus over its whole length.
 
 .. list-table::
    :header-rows: 1
@@ -96,12 +109,63 @@ Metal1. The rep line passes under the col reservoir's bottom plate.
      - Metal2
      - top of the vssa bus, left of the mirrors
 
+Placement and the checks
+------------------------
+
+No check of the sign-off depends on where a unit is placed. LVS compares devices and their
+connections, and the ratio bench solves one operating point for each DEM state with mismatch drawn
+device by device, which has no term for a device's position or for a gradient. Only
+layout/bias_array.tcl and this document record the order of the rows. The ratio row is
+insensitive to placement by design, because DEM averages every static error of a unit. The
+mirrored order adds to that: a linear gradient along the column shifts the two halves of a unit
+by equal and opposite amounts about the strip, so it cancels within each unit to first order
+before DEM averages what is left.
+
+Full DRC in Magic
+-----------------
+
+The KLayout deck of the sign-off flags an N+ area for rule LU.b only when the whole area lies out
+of a substrate tie's reach, while Magic's full DRC style flags any part of one. ``make
+layout_drc`` builds the GDS, runs layout/bias_array_drc.tcl in Magic on a flattened copy of it
+with the style drc(full), and writes the error count of each rule to
+build/layout/bias_array_drc.txt. Every rule is blocking except the two that the script exempts,
+and the target fails on an error of a blocking rule, on a report without a count for LU.b and on
+a report that did not reach its end. The array as drawn gives:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 50
+
+   * - rule
+     - errors
+     - kind
+     - reason
+   * - LU.b, N+ to a substrate tie (and its deep N-well form)
+     - 0
+     - blocking
+     -
+   * - Slt.c, TopMetal1 width without slots
+     - 10
+     - exempt
+     - the TopMetal1 over both 36.5 um reservoirs, which rule Slt.e1 exempts over MIM
+   * - MIM.e, MIM spacing to unrelated TopMetal1
+     - 8
+     - exempt
+     - the band between each reservoir's TopMetal1 and its MIM edge, which Magic flags on every
+       cap_cmim read back from GDS, a lone 30 um one from the kit's generator included, and not
+       on one as drawn
+
+The counts are of error boxes as Magic lists them. The KLayout deck passes both exempt rules.
+Without the tap strip the same check found 10 LU.b errors besides the same Slt.c and MIM.e
+counts (failure note 'Centre rows of the bias array out of a substrate tie's reach').
+
 Results
 -------
 
-The figures below come from ``signoff run signoff/bias_array.toml -j 2`` and from ``signoff sim
-signoff/pixtherm.toml BENCH --corner typ -j 2``, run on 2026-12-21 on the sources of commit
-cb08bf6. The drawn array's run took 170 s of wall time on two cores and ended in SIGNOFF PASS.
+The figures below come from ``signoff run signoff/bias_array.toml -j 2``, from ``signoff sim
+signoff/pixtherm.toml BENCH --corner typ`` with and without ``--schematic`` and from ``make
+layout_drc``, run on 2026-12-22 on the layout of commit de7aebb. The drawn array's sign-off run
+took 102 s of wall time on two cores.
 
 .. list-table::
    :header-rows: 1
@@ -113,45 +177,44 @@ cb08bf6. The drawn array's run took 170 s of wall time on two cores and ended in
    * - DRC (kit's KLayout deck, density and antenna rules not run)
      - no violation
      - layout
+   * - full DRC in Magic
+     - no LU.b error, the two exempt rules above
+     - layout
    * - LVS
-     - 26 devices and 16 ports match
+     - 38 devices and 16 ports match
      - layout against spice/bias_array.sp
    * - area
-     - 5595.4 um2 (126.1 by 44.4 um)
+     - 5973.7 um2 (126.1 by 47.4 um)
      - layout
    * - wiring capacitance
-     - 181.5 fF in all, col 19.1 fF, rep 24.8 fF
+     - 190.2 fF in all, col 19.5 fF, rep 25.6 fF
      - extracted (capacitance only)
    * - ratio_error, drawn array alone
-     - 0.0175 % (mean +- 3 sigma from -0.0061 to +0.0175 %)
+     - 0.0178 % (mean +- 3 sigma from -0.0075 to +0.0178 %)
      - extracted, typ, 30 samples
    * - ratio_error in the IP's ratio bench
-     - 0.0175 % (mean +- 3 sigma from -0.0060 to +0.0175 %)
+     - 0.0178 % (mean +- 3 sigma from -0.0075 to +0.0178 %)
      - extracted, typ, 30 samples
    * - the same with the schematic (--schematic)
-     - 0.0164 % (mean +- 3 sigma from -0.0063 to +0.0164 %)
+     - 0.0189 % (mean +- 3 sigma from -0.0081 to +0.0189 %)
      - schematic, typ, 30 samples
    * - curvature in the frontend bench
-     - -0.035 to +0.070 C
+     - -0.033 to +0.065 C
      - extracted, typ
    * - the same with the schematic
      - -0.033 to +0.065 C
      - schematic, typ
    * - unit sink current in the frontend bench
-     - 46.86 nA (schematic 50.21 nA), with the bias block's replica as one 4/20 um device
+     - 50.21 nA, as with the schematic
      - extracted, typ
 
 The ratio row is met on the drawn array more than ten times over, and the figure moves little
-from the schematic's. In these runs the unit sinks carried 6.7 % less current than in the
-schematic, because every drawn unit is two 2/20 um halves, which in the kit's model carry 6.6 %
-less than one 4/20 um device at the same gate voltage, while the bias block's mirror replica was
-one 4/20 um device. The replica and the array's schematic are now split into the drawn halves,
-and the unit carries 50.21 nA again (failure note 'Drawn unit sinks carry less current than
-their schematic'). In the clean-clone CI run R of the README the drawn array alone reads
--0.010 to +0.021 % with the split replica.
+from the schematic's. The unit sinks carry the schematic's current because the array's schematic
+and the bias block's mirror replica list the mirrors and cascodes in the halves that are drawn
+(failure note 'Drawn unit sinks carry less current than their schematic').
 
 A planted fault (tests/faults/array_gates_swapped.patch) swaps the labels of the two gate straps,
-so that the mirrors sit on vbc and the cascodes on vbn. The full run above rebuilt the layout
+so that the mirrors sit on vbc and the cascodes on vbn. The sign-off run above rebuilt the layout
 with ``make layout`` in a patched copy and LVS caught it.
 
 Picture
@@ -162,4 +225,4 @@ Picture
 
 The picture is generated by ``make layout_png`` (scripts/layout_png.py with KLayout's Python
 module) from the built GDS, and its last line names the commit of the layout script it was drawn
-from. It was generated from commit cb08bf6.
+from. It was generated from commit de7aebb.
