@@ -165,7 +165,7 @@ Results
 The figures below come from ``signoff run signoff/bias_array.toml -j 2``, from ``signoff sim
 signoff/pixtherm.toml BENCH --corner typ`` with and without ``--schematic`` and from ``make
 layout_drc``, run on 2026-12-22 on the layout of commit de7aebb. The drawn array's sign-off run
-took 102 s of wall time on two cores.
+took 99 s of wall time on two cores and ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
