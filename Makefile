@@ -50,13 +50,12 @@ plots:
 sim: layout model_build
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# the project's test command: the bias array's layout with Magic's full DRC and the model's builds,
-# then beside one
-# another the measurement tests, the controller's flow, the whole sign-off of the IP and that of
-# the drawn bias array, then the open items. The flow holds build/flow.lock until it ends, and
-# the sign-off's flow and power benches wait for it there. The array's sign-off runs at the
-# lowest priority, so that it takes the cores the IP's chain leaves idle at its end instead of
-# delaying the chain's start behind the trim samples
+# the project's test command: the bias array's layout with Magic's full DRC and the model's
+# builds, then beside one another the measurement tests, the controller's flow, the whole sign-off
+# of the IP and that of the drawn bias array, then the open items. The flow holds build/flow.lock
+# until it ends, and the sign-off's flow and power benches wait for it there. The array's
+# sign-off runs at the lowest priority, so that it takes the cores the IP's chain leaves idle at
+# its end instead of delaying the chain's start behind the trim samples
 test: venv layout layout_drc model_build
 	status=0; \
 	exec 9> build/flow.lock; flock -x 9; \
