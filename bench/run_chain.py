@@ -83,6 +83,9 @@ STEP_TRIES = (("gear", 40.0, "vntol=1e-5 abstol=1e-10"), ("gear", 10.0, ""),
 # it the offset moved by up to 0.3 mV and the charge held over a gap at slow_hot from -1.04 to
 # -0.02 mV at the OTA's output, so they keep the default tolerances
 CHECK_TRIES = (("gear", 40.0, ""), ("gear", 10.0, ""), ("gear", 2.0, ""), ("gear", 1.0, ""))
+# corners whose conversion runs as one transient through both phases and every gap; the others
+# run each phase's slots alone, side by side, for CI's time
+THROUGH_GAPS = ("typ",)
 # periods that a try after a stop runs before the first option set takes over again
 RETRY_PERIODS = 2
 # cint over cin, both of 25 fF units
@@ -564,24 +567,55 @@ def prepare(folder):
     return chain, levels, states
 
 
+def through_gaps_ends(done):
+    """Ends that take every counted slot's run on through the gap after it to the next slot's
+    start, and the last one to done."""
+    ends = {slot: slot_bounds(slot + 1)[0] for slot in range(2 * SLOTS - 1)}
+    ends[2 * SLOTS - 1] = done
+    return ends
+
+
+def phase_counts(runs):
+    """Each phase's ones from the controller's own report, checked against the bits it saw with
+    run high: one run through the whole conversion, or one run a phase."""
+    if len(runs) == 1:
+        (run,) = runs
+        first, second, _ = parse_controller(run.log)
+        seen = count_ones(run.edges)
+    else:
+        first, second = count_ones(runs[0].edges), count_ones(runs[1].edges)
+        if parse_controller(runs[1].log)[1] != second:
+            raise BenchError("the controller's phase 2 count differs from the bits it saw with run high")
+        seen = first + second
+        run = runs[0]
+    if parse_phase_one(run.log) != first or seen != first + second:
+        raise BenchError("the controller's counts differ from the bits it saw with run high")
+    return first, second
+
+
 def conversion(folder):
-    """Both phases of a conversion, side by side; phase 2's last slot runs on past the rising
-    edge after run falls, where the controller asserts done."""
+    """A whole conversion: at the corners of THROUGH_GAPS one run through both phases and every
+    gap, elsewhere both phases side by side with their slots only; phase 2's last slot runs on
+    past the rising edge after run falls, where the controller asserts done."""
     chain, levels, states = prepare(folder)
     done = run_falls([2 * SLOTS - 1])[0] + 1.75
+    whole = os.environ["SIGNOFF_CORNER"] in THROUGH_GAPS
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
-        one = pool.submit(chain.chain_run, "phase1", list(range(SLOTS)), states)
-        two = pool.submit(chain.chain_run, "phase2", list(range(SLOTS, 2 * SLOTS)), states,
-                          {2 * SLOTS - 1: done})
         modeled = pool.submit(model_counts, chain.folder)
-        one, two, modeled = one.result(), two.result(), modeled.result()
+        if whole:
+            runs = [pool.submit(chain.chain_run, "conversion", list(range(2 * SLOTS)), states,
+                                through_gaps_ends(done))]
+        else:
+            runs = [pool.submit(chain.chain_run, "phase1", list(range(SLOTS)), states),
+                    pool.submit(chain.chain_run, "phase2", list(range(SLOTS, 2 * SLOTS)), states,
+                                {2 * SLOTS - 1: done})]
+        runs, modeled = [run.result() for run in runs], modeled.result()
 
-    ones = (count_ones(one.edges), count_ones(two.edges))
-    if parse_phase_one(one.log) != ones[0] or parse_controller(two.log)[1] != ones[1]:
-        raise BenchError("the controller's counts differ from the bits it saw with run high")
-    means = one.means + two.means
+    ones = phase_counts(runs)
+    means = [mean for run in runs for mean in run.means]
     inputs = {phase: [levels[(phase, slot)][0] - levels[(phase, slot)][1] for slot in range(SLOTS)]
               for phase in (1, 2)}
+    print(f"through_gaps = {int(whole)}")
     for phase in (1, 2):
         window = means[(phase - 1) * SLOTS:phase * SLOTS]
         print(f"dc_input_mv_{phase} = {1e3 * sum(inputs[phase]) / SLOTS:.4f}")
@@ -590,10 +624,10 @@ def conversion(folder):
         print(f"predicted_from_run_{phase} = {predicted_count(window):.3f}")
         print(f"ones_{phase} = {ones[phase - 1]}")
     print(f"code = {ones[0] - ones[1]}")
-    print(f"tran_points = {one.points + two.points}")
-    print(f"tran_cpu_s = {one.cpu + two.cpu:.1f}")
+    print(f"tran_points = {sum(run.points for run in runs)}")
+    print(f"tran_cpu_s = {sum(run.cpu for run in runs):.1f}")
     # runs that ngspice gave up on; their points and CPU are in the figures above
-    print(f"tran_stops = {one.stops + two.stops}")
+    print(f"tran_stops = {sum(run.stops for run in runs)}")
     for phase in (1, 2):
         print(f"count_error = {ones[phase - 1] - predicted_count(inputs[phase]):.3f}")
     for phase in (1, 2):

@@ -228,3 +228,34 @@ def test_trim_log_drops_what_came_after_the_cut():
 def test_a_retry_runs_two_periods_to_a_quarter_before_a_falling_edge():
     assert chain.retry_end(28.75) == 30.75
     assert chain.retry_end(242.75) == 244.75
+
+
+def test_a_run_through_the_gaps_ends_at_each_next_slots_start():
+    ends = chain.through_gaps_ends(500.0)
+    assert sorted(ends) == list(range(10))
+    for slot in range(9):
+        assert ends[slot] == chain.slot_bounds(slot + 1)[0]
+        assert chain.slot_bounds(slot)[1] < ends[slot]
+    assert ends[9] == 500.0
+
+
+def fake_run(log, edges):
+    return chain.Run(log, edges, [], [], 0, 0.0, 0)
+
+
+def test_phase_counts_of_one_run_through_both_phases():
+    log = "controller: phase one ones1 3\ncontroller: ones1 3 ones2 1 code 2 time_ns 1\n"
+    edges = {1: (1, 1, 0, 1), 2: (1, 1, 0, 1), 3: (1, 1, 0, 1), 4: (1, 0, 1, 30), 5: (1, 1, 0, 30),
+             6: (0, 1, 0, 30)}
+    assert chain.phase_counts([fake_run(log, edges)]) == (3, 1)
+    edges[6] = (1, 1, 0, 30)
+    with pytest.raises(chain.BenchError):
+        chain.phase_counts([fake_run(log, edges)])
+
+
+def test_phase_counts_of_one_run_a_phase():
+    first = fake_run("controller: phase one ones1 2\n", {1: (1, 1, 0, 1), 2: (1, 1, 0, 1), 3: (1, 0, 0, 2)})
+    second = fake_run("controller: ones1 2 ones2 1 code 1\n", {1: (0, 1, 0, 30), 2: (1, 1, 0, 30)})
+    assert chain.phase_counts([first, second]) == (2, 1)
+    with pytest.raises(chain.BenchError):
+        chain.phase_counts([second, first])
