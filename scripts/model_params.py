@@ -96,6 +96,33 @@ def frontend_deck(header, netlist, temperature=None, noise=True, tag=""):
     return "\n".join(lines) + "\n"
 
 
+def levels_deck(header, netlist, temperatures):
+    """The front end's levels in the ten DEM states at each temperature, one sweep after another."""
+    lines = ["front end levels for the model's sensitivity",
+             f".include {header}", f".include {netlist}",
+             *board_includes(),
+             ".options method=gear reltol=1e-6",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    for index, temperature in enumerate(temperatures):
+        lines += [f"option temp={temperature:g}", f"dc vstate 0 {STATES - 1} 1",
+                  f"wrdata model_levels_at_{index}.txt v(col) v(rep)"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def frontend_levels(folder, header, netlist, temperatures):
+    """COL and REP in each DEM state at each temperature, as parameters of the model: the line
+    resistances stay those of the corner, since kT/qI with a PTAT unit current hardly moves."""
+    ngspice_run.run(folder, "model_levels_at", levels_deck(header, netlist, temperatures))
+    result = []
+    for index in range(len(temperatures)):
+        col, rep = read_states(pathlib.Path(folder) / f"model_levels_at_{index}.txt")
+        levels = {f"col_{state + 1}": float(col[state]) for state in range(STATES)}
+        levels.update({f"rep_{state + 1}": float(rep[state]) for state in range(STATES)})
+        result.append(levels)
+    return result
+
+
 def ota_noise_deck(header, netlist, vdd):
     """The OTA as a follower on its own bias block, input at mid-supply: .noise referred to
     the input."""
@@ -411,8 +438,8 @@ def quiet(params):
 
 def corner_params(folder, offsets_k=()):
     """Every parameter of the model at the run's corner, from this run's block simulations two at
-    a time, with the front end's levels, noise off, at each of offsets_k (K) from the corner's
-    temperature: (parameters, [levels at each offset])."""
+    a time, with the front end's levels at each of offsets_k (K) from the corner's temperature:
+    (parameters, [levels at each offset])."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
@@ -423,8 +450,8 @@ def corner_params(folder, offsets_k=()):
         params = constants(temperature)
         params.update(front.result())
         settled = pool.submit(settling, folder, header, netlist, vdd, vddd, dict(params))
-        sides = [pool.submit(frontend, folder, header, netlist, temperature + offset, False, f"_{index}")
-                 for index, offset in enumerate(offsets_k)]
+        sides = pool.submit(frontend_levels, folder, header, netlist,
+                            [temperature + offset for offset in offsets_k]) if offsets_k else None
         params.update(amplifier.result())
         params.update(settled.result())
-        return params, [side.result() for side in sides]
+        return params, sides.result() if sides else []
