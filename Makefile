@@ -8,11 +8,11 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CROSSINGS_CONFIG  := bench/crossings.toml
 CROSSINGS_OUT     := build/crossings
-CROSSINGS_CORNERS := slow_cold fast_hot_low slow_cold_bcs fast_cold_wcs typ slow_hot fast_cold
+CROSSINGS_CORNERS := slow_cold fast_hot_low slow_cold_bcs fast_cold_wcs sf_cold_high typ slow_hot fast_cold
 # the timing bench holds the clock path (level_up, phase_generator, level_down,
 # reference_mux) and the integrator; the integrator's own modulator bench is left out
 # because it ran over 20 CPU minutes at typ alone
-CROSSINGS_BENCHES := startup ota frontend comparator timing
+CROSSINGS_BENCHES := startup ota frontend comparator timing level_up
 
 .PHONY: all chain chain_checks model model_build trim_noise plots sim test pytest signoff pending budget venv lock clean layout layout_png crossings flow flow_power
 

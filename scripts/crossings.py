@@ -28,6 +28,8 @@ FIGURES = (
     ("clock path", "timing", "strobe_after_phi2_ns", "strobe after phi2 (ns)"),
     ("clock path", "timing", "bit_before_phi1e_ns", "bit before phi1e (ns)"),
     ("integrator", "timing", "residual_pct", "phi2 residual by sign (%)"),
+    ("level_up", "level_up", "rise_ns", "clock shifter rising delay (ns)"),
+    ("level_up", "level_up", "fall_ns", "clock shifter falling delay (ns)"),
 )
 
 LOGS = ("run.log", "post.log", "command.log")

@@ -93,3 +93,17 @@ def test_unknown_bench_fails():
     result = run(CASES, ["typ"], ["ota", "chain"])
     assert result.returncode == 2
     assert "chain" in result.stderr
+
+
+def test_level_shifter_edges_are_read_from_the_deck_log():
+    result = run(CASES, ["typ"], ["level_up"])
+    assert result.returncode == 0, result.stderr
+    assert row(result.stdout, "clock shifter rising delay (ns)") == ["0.359"]
+    assert row(result.stdout, "clock shifter falling delay (ns)") == ["0.962"]
+
+
+def test_level_shifter_that_never_switched_fails():
+    result = run(CASES, ["typ", "slow_cold"], ["level_up"])
+    assert result.returncode == 1
+    assert row(result.stdout, "clock shifter rising delay (ns)") == ["0.359", "no figure"]
+    assert "clock shifter falling delay (ns) at slow_cold printed no figure" in result.stderr
