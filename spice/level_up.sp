@@ -20,7 +20,8 @@ xlatch1 latchb latch vdda vdda sg13_hv_pmos w=0.3u l=0.8u
 xlatch2 latch latchb vdda vdda sg13_hv_pmos w=0.3u l=0.8u
 
 * output inverters keep the load off the latch, which flips cleanly only when lightly loaded.
-* The wide nmos lowers their threshold, so the output turns on the latch's slower rising edge
+* The wide nmos lowers their threshold, so the output switches early on the latch's slower
+* rising edge
 xoutp out latchb vdda vdda sg13_hv_pmos w=0.6u l=0.45u
 xoutn out latchb vssa vssa sg13_hv_nmos w=0.6u l=0.45u
 xoutbp outb latch vdda vdda sg13_hv_pmos w=0.6u l=0.45u
