@@ -4,19 +4,21 @@
 DC levels of COL and REP are taken in each DEM state, with the clock high and run low as in a
 gap. The transients take each pixel bank as one pixel of eightfold devices on one photodiode
 node (bench/pixel_bank_folded.sp): the eight pixels of a bank are identical and driven alike
-here, and the bench prints how far the folded banks' DC levels lie from the eight pixels'. The
-two phases of a conversion then run side by side. Figures go to standard output as
-name = value.
+here, and the bench prints how far the folded banks' DC levels lie from the eight pixels'. Figures
+go to standard output as name = value.
 
-Each slot runs from a quarter period before the falling edge at which run rises to a quarter
-period after run falls. The first slot of a phase starts from
-that DEM state's operating point. A later slot starts from the operating point of its own state
-for the front end (pixels, bias, array and the steering's level shifters) and from the node
-voltages where the last slot ended for everything else: in a gap the integrator's summing node
-is cut off from its input and reset switches, so it holds its charge, and the rest of the clocked
-circuit is in the same state at both points. The controller model replays the rising edges and
-bits seen so far, with the edges of a gap that was not run filled in with run low, before it
-takes the clock.
+At typ the conversion runs as one transient from the operating point of phase 1's first DEM
+state through both phases and every gap, in pieces of one slot and the gap after it; each piece
+goes on from the node voltages where the last one ended. At the other corners, for CI's time,
+the two phases run side by side and each runs its slots only, each from a quarter period before
+the falling edge at which run rises to a quarter period after run falls. There the first slot of
+a phase starts from that DEM state's operating point, and a later slot from the operating point
+of its own state for the front end (pixels, bias, array and the steering's level shifters) and
+from the node voltages where the last slot ended for everything else: in a gap the integrator's
+summing node is cut off from its input and reset switches, so it holds its charge, and the rest
+of the clocked circuit is in the same state at both points. The controller model replays the
+rising edges and bits seen so far, with the edges of a gap that was not run filled in with run
+low, before it takes the clock.
 
 With --checks the bench runs what the conversion takes as given: the last slot of phase 1 and
 the first of phase 2, each on through the gap after it, show how far COL less REP is from the

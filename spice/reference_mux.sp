@@ -7,12 +7,12 @@ xselvref_n selvref_n phi1 bitb phi2 bit vdda vssa rm_aoi22
 xselvref selvref selvref_n vdda vssa rm_inv
 xselgnd_n selgnd_n phi1 bit phi2 bitb vdda vssa rm_aoi22
 xselgnd selgnd selgnd_n vdda vssa rm_inv
-* minimum transmission gates: 25 fF settles in well under 1 ns, and the pmos overlap
-* takes back most of the nmos's kick when the gate opens
+* minimum nmos switches: 25 fF settles in well under 1 ns. The plate's charge is fixed once the
+* right plate's early switch opens, so the left plate's kick on opening does not matter.
+* No pmos halves: at 0 and 0.3 V they never conduct, and held off with their gates 3 V above
+* the plate they stopped the whole top's transients at node vref (slow_cold)
 xswitchrefn fbp selvref vref vssa sg13_hv_nmos w=0.3u l=0.45u
-xswitchrefp fbp selvref_n vref vdda sg13_hv_pmos w=0.3u l=0.4u
 xswitchgndn fbp selgnd vssa vssa sg13_hv_nmos w=0.3u l=0.45u
-xswitchgndp fbp selgnd_n vssa vdda sg13_hv_pmos w=0.3u l=0.4u
 
 * 20 fF holds the plate while both switches are open between the phases; a parasitic
 * to ground on the left plate takes its charge from the reference, not the integrator
