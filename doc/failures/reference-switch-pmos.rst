@@ -2,11 +2,11 @@ Transients stopped at node vref
 ===============================
 
 What failed
-  A whole-top transient through phase 1's gaps into phase 2 at typ stopped twice at
-  the change to phase 2, at 122 and 127 us, with 'Timestep too small ... trouble with
-  node vref'. The timing bench at slow_cold stopped the same way at 1.23 and 3.67 us.
-  A rerun of the conversion at typ through its gaps, on commit e31301b, passed the
-  change to phase 2 without a stop; its four stops came elsewhere, with no node named.
+  Whole-top transients stopped with 'Timestep too small ... trouble with node vref',
+  among other places at the change from phase 1 to phase 2 of a conversion run through
+  its gaps. The timing bench at slow_cold, on commit c1ce632, stopped that way at 1.23
+  and 3.67 us. The chain's conversion at typ through its gaps, on commit d140228, passed
+  the change to phase 2 without a stop; its four stops came elsewhere, with no node named.
 
 Cause
   At each stop vref and the left plate of Cfb were still: the reference switch was open
