@@ -53,15 +53,16 @@ sim: layout model_build
 # the project's test command: the bias array's layout with Magic's full DRC and the model's
 # builds, then beside one another the measurement tests, the controller's flow, the whole sign-off
 # of the IP and that of the drawn bias array, then the open items. The flow holds build/flow.lock
-# until it ends, and the sign-off's flow and power benches wait for it there. The array's
-# sign-off runs at the lowest priority, so that it takes the cores the IP's chain leaves idle at
-# its end instead of delaying the chain's start behind the trim samples
+# until it ends, and the sign-off's flow and power benches wait for it there. The flow and the
+# tests run at a lower priority than the sign-off, as its command benches do but for the chain's
+# run through the gaps at typ, its longest serial run; the array's sign-off runs at the lowest,
+# so that it takes the cores the IP's chain leaves idle at its end
 test: venv layout layout_drc model_build
 	status=0; \
 	exec 9> build/flow.lock; flock -x 9; \
-	{ $(MAKE) --no-print-directory flow > build/flow.log 2>&1; echo $$? > build/flow.status; } & flow=$$!; \
+	{ nice -n 10 $(MAKE) --no-print-directory flow > build/flow.log 2>&1; echo $$? > build/flow.status; } & flow=$$!; \
 	exec 9>&-; \
-	$(MAKE) --no-print-directory pytest > build/pytest.log 2>&1 & tests=$$!; \
+	nice -n 10 $(MAKE) --no-print-directory pytest > build/pytest.log 2>&1 & tests=$$!; \
 	nice -n 19 signoff run signoff/bias_array.toml -j 2 > build/bias_array_signoff.log 2>&1 & array=$$!; \
 	signoff run $(CONFIG) || status=$$?; \
 	wait $$array || status=$$?; cat build/bias_array_signoff.log; \

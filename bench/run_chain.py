@@ -88,6 +88,9 @@ CHECK_TRIES = (("gear", 40.0, ""), ("gear", 10.0, ""), ("gear", 2.0, ""), ("gear
 # corners whose conversion runs as one transient through both phases and every gap; the others
 # run each phase's slots alone, side by side, for CI's time
 THROUGH_GAPS = ("typ",)
+# priority of the other corners' runs, below the run through the gaps, which is the sign-off's
+# longest serial run
+SLOT_RUNS_NICE = 10
 # periods that a try after a stop runs before the first option set takes over again
 RETRY_PERIODS = 2
 # cint over cin, both of 25 fF units
@@ -693,6 +696,8 @@ def checks(folder):
 
 def main(arguments):
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    if os.environ["SIGNOFF_CORNER"] not in THROUGH_GAPS or arguments:
+        os.nice(SLOT_RUNS_NICE)
     if arguments == ["--checks"]:
         checks(folder)
     elif not arguments:
