@@ -6,6 +6,8 @@ import sys
 import numpy as np
 
 STATES = (("phi2", "t2"), ("phi1", "t1"), ("reset", "tr"))
+# the ota's gain with the phi2 load, output at vcm and held 150 mV above and below it
+HELD = (("vcm", "a2"), ("high", "a2high"), ("low", "a2low"))
 FAIL_PM = -180.0
 
 
@@ -78,8 +80,13 @@ def measure(columns):
         figures[f"pm_{state}_deg"] = margin
         figures[f"ugf_{state}_mhz"] = crossover / 1e6
         margins.append(margin)
+    for level, name in HELD:
+        gain = complex_column(columns, name)
+        if abs(gain[0]) <= 1:
+            raise MeasureError(f"{name}: gain below 1 at the lowest frequency")
+        figures[f"gain_{level}_db"] = 20 * math.log10(abs(gain[0]))
     gain = complex_column(columns, "a2")
-    figures["dc_gain_db"] = 20 * math.log10(abs(gain[0]))
+    figures["dc_gain_db"] = figures["gain_vcm_db"]
     figures["gbw_mhz"] = unity_crossing(frequency, gain)[1] / 1e6
     figures["ugf_mhz"] = figures["ugf_phi2_mhz"]
     figures["phase_margin_deg"] = min(margins)

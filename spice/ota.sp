@@ -1,70 +1,92 @@
 .subckt ota inp inn out ibias vdda vssa
 
-* bias input and pmos mirrors
-* a third of the sources' width, so every branch runs at three times the density of iota
-* (0.5 uA at 27 C) and the loop crosses over at 4.6 MHz or more in phi2, for 0.5 % settling
-xbias ibias ibias vdda vdda sg13_hv_pmos w=2u l=20u
-* 0.75 uA into the nmos diode
-xlegn vbn ibias vdda vdda sg13_hv_pmos w=3u l=20u
+* pmos bias
+* iota's diode (0.5 uA at 27 C), as long as the folding sources that copy it
+xbias ibias ibias vdda vdda sg13_hv_pmos w=4u l=40u
+* iota for the nmos bias stack
+xlegn vbn ibias vdda vdda sg13_hv_pmos w=4u l=40u
+* a quarter of iota for the input cascodes' gate
+xlegi vbi ibias vdda vdda sg13_hv_pmos w=1u l=40u
 
-* nmos bias and tail
-* 0.75 uA, more strongly inverted than the mirror, so its cascodes leave it saturated
-xdion vbn vbn vssa vssa sg13_hv_nmos w=0.3u l=16u
-* tail, about 3 uA
-xtail tail vbn vssa vssa sg13_hv_nmos w=1.2u l=16u
-* 0.75 uA for the pmos bias stack
-xlegp vbpc vbn vssa vssa sg13_hv_nmos w=0.3u l=16u
+* nmos bias stack
+* wide, so that vbn sits only a weakly inverted gate-source drop above vbt and the short
+* mirror keeps its cascode saturated
+xdion vbn vbn vbt vssa sg13_hv_nmos w=4u l=1u
+* the density of the tail and of the branch sinks
+xdiot vbt vbt vssa vssa sg13_hv_nmos w=2u l=20u
+* tail, 6.5 uA, sets the pair's transconductance
+xtail tail vbt vssa vssa sg13_hv_nmos w=24u l=20u
+* iota for the pmos cascode bias
+xlegp vbpc vbt vssa vssa sg13_hv_nmos w=2u l=20u
 
-* pmos bias stack, the fold nodes settle one source gate voltage below vdda
-* source replica at the same density
-xrep stack stack vdda vdda sg13_hv_pmos w=3u l=20u
-* cascode replica at the same density
-xrepc vbpc vbpc stack vdda sg13_hv_pmos w=2u l=1u
+* pmos cascode bias
+* the fold nodes settle iota times this resistor (0.63 V at 27 C) below vdda instead of a
+* source-gate drop, which keeps the folding sources saturated with the output 0.2 V above vcm
+* 1.3 Mohm
+xrfold vdda sref vssa rppd w=0.5u l=252u b=9
+* cascode replica at half the cascodes' density
+xrepc vbpc vbpc sref vdda sg13_hv_pmos w=4u l=0.5u
 
 * input pair
-* 100 um2, weak inversion, transit frequency twice the reset crossover
-xinp f1 inp tail vssa sg13_hv_nmos w=40u l=2.5u ng=4
-* 100 um2, weak inversion, transit frequency twice the reset crossover
-xinn f2 inn tail vssa sg13_hv_nmos w=40u l=2.5u ng=4
+* 2500 um2 a device for flicker; its gate capacitance then dominates the loop in all three
+* states, which holds every crossover between 3.5 and 6 MHz
+xinp d1 inp tail vssa sg13_hv_nmos w=1000u l=2.5u ng=40
+* 2500 um2 a device for flicker
+xinn d2 inn tail vssa sg13_hv_nmos w=1000u l=2.5u ng=40
 
-* folding sources, 2.6 uA
-* long channel keeps their flicker gain low
-xsrc1 f1 ibias vdda vdda sg13_hv_pmos w=10.5u l=20u
-* long channel keeps their flicker gain low
-xsrc2 f2 ibias vdda vdda sg13_hv_pmos w=10.5u l=20u
+* input cascodes
+* keep the pair's drain junctions (over 120 fF) off the fold nodes; short, so the node between
+* pair and cascode stays well above the crossover
+xcasi1 f1 vbi d1 vssa sg13_hv_nmos w=20u l=0.5u
+* short, as xcasi1
+xcasi2 f2 vbi d2 vssa sg13_hv_nmos w=20u l=0.5u
+* narrow and long on the tail, so vbi follows the input common mode and leaves the pair 0.2 V
+* above saturation; its current joins the tail's
+xdioi vbi vbi tail vssa sg13_hv_nmos w=0.3u l=12u
+
+* folding sources, 5.3 uA
+* 40 um long, so their flicker current is small against the pair's
+xsrc1 f1 ibias vdda vdda sg13_hv_pmos w=44u l=40u
+* 40 um long, so their flicker current is small against the pair's
+xsrc2 f2 ibias vdda vdda sg13_hv_pmos w=44u l=40u
 
 * pmos cascodes
-* wide and short for a high fold-node pole
-xcasp1 n1 vbpc f1 vdda sg13_hv_pmos w=4u l=1u
-* wide and short for a high fold-node pole
-xcasp2 out vbpc f2 vdda sg13_hv_pmos w=4u l=1u
+* short for a fast fold node
+xcasp1 n1 vbpc f1 vdda sg13_hv_pmos w=8u l=0.5u
+* short for a fast fold node
+xcasp2 out vbpc f2 vdda sg13_hv_pmos w=8u l=0.5u
 
-* nmos low-voltage cascode mirror
-* narrow and long, low flicker gain with little gate capacitance
-xmir1 m1 n1 vssa vssa sg13_hv_nmos w=0.6u l=10u
-* narrow and long, low flicker gain with little gate capacitance
-xmir2 m2 n1 vssa vssa sg13_hv_nmos w=0.6u l=10u
-* short for a high mirror pole
-xcasn1 n1 vbn m1 vssa sg13_hv_nmos w=1u l=1u
-* short for a high mirror pole
-xcasn2 out vbn m2 vssa sg13_hv_nmos w=1u l=1u
-
-* output zero near 16 MHz for phase margin in reset and hold, where the
-* mirror pole would otherwise sit close to the crossover
-* 50 kohm
-xrz out zero vssa rhigh w=0.5u l=17u
-* 200 fF
-xcz zero vssa cap_cmim w=11.5u l=11.5u
+* branch sinks and nmos low-voltage cascode mirror
+* the sinks take 1.3 uA of each 2 uA branch from the fixed bias, so the mirror carries only the
+* rest and adds little flicker; both must stay below the branch current at every corner, or
+* the mirror turns off
+* long, quiet
+xsink1 m1 vbt vssa vssa sg13_hv_nmos w=5u l=20u
+* long, quiet
+xsink2 m2 vbt vssa vssa sg13_hv_nmos w=5u l=20u
+* narrow and short, so its gate node stays at 20 MHz or more; a longer mirror trades phase
+* margin for less flicker
+xmir1 m1 n1 vssa vssa sg13_hv_nmos w=0.3u l=6u
+* narrow and short, as xmir1
+xmir2 m2 n1 vssa vssa sg13_hv_nmos w=0.3u l=6u
+* short for a fast mirror
+xcasn1 n1 vbn m1 vssa sg13_hv_nmos w=1.2u l=1u
+* short for a fast mirror
+xcasn2 out vbn m2 vssa sg13_hv_nmos w=1.2u l=1u
 
 * wire estimates
 cw1 f1 vssa 2f
 cw2 f2 vssa 2f
 cw3 n1 vssa 2f
 cw4 m1 vssa 2f
-cw5 tail vssa 2f
-cw6 out vssa 3f
-cw7 m2 vssa 2f
-cw8 stack vssa 2f
+cw5 m2 vssa 2f
+cw6 tail vssa 2f
+cw7 out vssa 3f
+cw8 sref vssa 2f
 cw9 vbn vssa 2f
-cw10 vbpc vssa 2f
+cw10 vbt vssa 2f
+cw11 vbpc vssa 2f
+cw12 d1 vssa 2f
+cw13 d2 vssa 2f
+cw14 vbi vssa 2f
 .ends

@@ -30,9 +30,13 @@ def crossing_at(crossover, *corners):
     return gain, margin
 
 
-def write_table(path, phi2, phi1, reset, ota):
+def write_table(path, phi2, phi1, reset, ota, high=None, low=None):
+    """The deck's table; the held outputs' gains default to the gain at vcm."""
+    high = ota if high is None else high
+    low = ota if low is None else low
     columns = {"frequency": FREQUENCY}
-    for name, values in (("t2", phi2), ("t1", phi1), ("tr", reset), ("a2", ota)):
+    for name, values in (("t2", phi2), ("t1", phi1), ("tr", reset), ("a2", ota), ("a2high", high),
+                         ("a2low", low)):
         columns[name + "re"] = values.real
         columns[name + "im"] = values.imag
     with open(path, "w") as handle:
@@ -106,6 +110,48 @@ def test_ota_gain_and_bandwidth(tmp_path):
     assert code == 0
     assert figures["dc_gain_db"] == pytest.approx(80.0, abs=0.01)
     assert figures["gbw_mhz"] == pytest.approx(10.0, rel=0.01)
+
+
+def test_gain_at_each_output_level(tmp_path):
+    stable = poles(*crossing_at(2e6, 100.0, 2e7)[:1], 100.0, 2e7)
+    write_table(tmp_path / "loop_gain.txt", stable, stable, stable, poles(1e4, 1e3),
+                high=poles(10 ** 3.5, 1e3), low=poles(10 ** 4.5, 1e3))
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["gain_vcm_db"] == pytest.approx(80.0, abs=0.01)
+    assert figures["gain_high_db"] == pytest.approx(70.0, abs=0.01)
+    assert figures["gain_low_db"] == pytest.approx(90.0, abs=0.01)
+    assert figures["dc_gain_db"] == figures["gain_vcm_db"]
+
+
+@pytest.mark.parametrize("held", ["high", "low"])
+def test_held_gain_below_one_fails(tmp_path, held):
+    stable = poles(*crossing_at(2e6, 100.0, 2e7)[:1], 100.0, 2e7)
+    gains = {"high": poles(1e4, 1e3), "low": poles(1e4, 1e3)}
+    gains[held] = poles(0.5, 1e3)
+    write_table(tmp_path / "loop_gain.txt", stable, stable, stable, poles(1e4, 1e3), **gains)
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert "gain_high_db" not in figures and "gain_low_db" not in figures
+    assert figures["phase_margin_deg"] < 60
+
+
+def test_no_held_columns_fails(tmp_path):
+    (tmp_path / "loop_gain.txt").write_text((CASES / "no_held_columns.txt").read_text())
+    code, figures = run(tmp_path)
+    assert code != 0
+    assert figures["phase_margin_deg"] < 60
+
+
+def test_no_held_columns_fails_for_that_reason(tmp_path):
+    table = loop_gain.read_table(CASES / "no_held_columns.txt")
+    with pytest.raises(loop_gain.MeasureError, match="a2high"):
+        loop_gain.measure(table)
+    table["a2highre"] = table["a2re"]
+    table["a2highim"] = table["a2im"]
+    table["a2lowre"] = table["a2re"]
+    table["a2lowim"] = table["a2im"]
+    assert loop_gain.measure(table)["gain_vcm_db"] > 0
 
 
 def test_no_crossover_fails(tmp_path):
