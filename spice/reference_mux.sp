@@ -7,10 +7,9 @@ xselvref_n selvref_n phi1 bitb phi2 bit vdda vssa rm_aoi22
 xselvref selvref selvref_n vdda vssa rm_inv
 xselgnd_n selgnd_n phi1 bit phi2 bitb vdda vssa rm_aoi22
 xselgnd selgnd selgnd_n vdda vssa rm_inv
-* minimum nmos switches: 25 fF settles in well under 1 ns. The plate's charge is fixed once the
-* right plate's early switch opens, so the left plate's kick on opening does not matter.
-* No pmos halves: at 0 and 0.3 V they never conduct, and held off with their gates 3 V above
-* the plate they stopped the whole top's transients at node vref (slow_cold)
+* minimum nmos switches: 25 fF settles in well under 1 ns. A pmos half would never conduct at
+* 0 and 0.3 V. The plate's charge is fixed once the right plate's early switch opens, so the
+* left plate's kick as a switch opens does not matter
 xswitchrefn fbp selvref vref vssa sg13_hv_nmos w=0.3u l=0.45u
 xswitchgndn fbp selgnd vssa vssa sg13_hv_nmos w=0.3u l=0.45u
 

@@ -9,14 +9,20 @@ What failed
   the change to phase 2 without a stop; its four stops came elsewhere, with no node named.
 
 Cause
-  At each stop vref and the left plate of Cfb were still: the reference switch was open
-  and the phase generator was turning phi2e on. The reference multiplexer's switches were
-  transmission gates, and their pmos halves never conduct at 0 and 0.3 V; held off,
-  their gates sit 3 V above source and drain. A decoupling capacitor of 1 pF on vref
-  moved the stop to 4.65 us, still at node vref. With the two pmos halves taken out,
-  the timing bench ran through at typ, slow_hot, slow_cold and fast_cold without a stop.
+  No fault of the circuit was found. At the stop at 1.23 us vref and the left plate of
+  Cfb were still: the reference switch was open and the phase generator was turning
+  phi2e on. A decoupling capacitor of 1 pF on vref moved the stop to 4.65 us, still at
+  node vref. The reference switches were transmission gates whose pmos halves never
+  conduct at 0 and 0.3 V. With them taken out the timing bench ran through at typ,
+  slow_hot, slow_cold and fast_cold without a stop, but a piece of the chain's
+  conversion at typ on commit 816dade, run with a looser truncation tolerance, still
+  stopped at node vref. The stops are those of the failure note 'Long transients
+  stopped by NaN in the transistor models': the node that ngspice names (vref, clk or
+  none) and the place move with any change to the circuit or the options.
 
 Fix
-  The reference switches are single nmos devices. The left plate's kick as a switch
-  opens is of no consequence, because the right plate's early switch has already fixed
-  the charge on Cfb.
+  None in the circuit for the stops. The chain and timing benches go on from the last
+  quarter period before a falling clock edge that a stopped run passed. The reference
+  switches are now single nmos devices, since the pmos halves did nothing at the
+  reference's levels; the left plate's kick as a switch opens is of no consequence,
+  because the right plate's early switch has already fixed the charge on Cfb.
