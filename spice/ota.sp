@@ -28,11 +28,19 @@ xrfold vdda sref vssa rppd w=0.5u l=252u b=9
 xrepc vbpc vbpc sref vdda sg13_hv_pmos w=4u l=0.5u
 
 * input pair
-* 2500 um2 a device for flicker; its gate capacitance then dominates the loop in all three
-* states, which holds every crossover between 3.5 and 6 MHz
+* 2500 um2 a device for flicker; its gate capacitance and the lead network then set every
+* crossover, between 2.8 and 4.7 MHz
 xinp d1 inp tail vssa sg13_hv_nmos w=1000u l=2.5u ng=40
 * 2500 um2 a device for flicker
 xinn d2 inn tail vssa sg13_hv_nmos w=1000u l=2.5u ng=40
+
+* lead network on the inverting input
+* below the zero the capacitor adds to the pair's gate and lowers the crossovers; above it the
+* resistor hides the capacitor, and the loop gains phase lead near the crossover
+* 1 pF; a larger one gives more lead but slows phi2's settling
+xclead inn lead cap_cmim w=25.8u l=25.8u
+* 20 kohm, a zero at 8 MHz; the capacitor's bottom plate faces it, away from the virtual ground
+xrlead lead vssa vssa rppd w=0.5u l=39u
 
 * input cascodes
 * keep the pair's drain junctions (over 120 fF) off the fold nodes; short, so the node between
@@ -89,4 +97,5 @@ cw11 vbpc vssa 2f
 cw12 d1 vssa 2f
 cw13 d2 vssa 2f
 cw14 vbi vssa 2f
+cw15 lead vssa 2f
 .ends
