@@ -9,9 +9,9 @@ vddd vddd 0 {vddd}
 
 xbias vbn vbc iota vcm vrst vddbias 0 bias
 vbiassupply vdda vddbias 0
-* the ota's input leg on iota, the ota as a follower at vcm
+* the ota's own input leg on iota
 viota iotaload iota 0
-xota vcm otaout otaout iotaload vdda 0 ota
+xotaleg iotaload vdda ota_input_leg
 
 xarray colsink rep on1 on2 on3 on4 on5 off1 off2 off3 off4 off5 vbn vbc vdda 0 bias_array
 vcol col colsink 0

@@ -11,8 +11,8 @@ vdda vdda 0 dc {vdd} pwl(0 {dead*vdd} 1u {dead*vdd} {1u + ramp} {vdd})
 vddd vddd 0 {vddd}
 
 xbias vbn vbc iota vcm vrst vdda 0 bias
-* the ota's input leg on iota, the ota as a follower at vcm
-xota vcm otaout otaout iota vdda 0 ota
+* the ota's own input leg on iota
+xotaleg iota vdda ota_input_leg
 
 xarray col repsink on1 on2 on3 on4 on5 off1 off2 off3 off4 off5 vbn vbc vdda 0 bias_array
 vrep rep repsink 0

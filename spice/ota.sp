@@ -1,8 +1,7 @@
 .subckt ota inp inn out ibias vdda vssa
 
 * pmos bias
-* iota's diode (0.5 uA at 27 C), as long as the folding sources that copy it
-xbias ibias ibias vdda vdda sg13_hv_pmos w=4u l=40u
+xinput ibias vdda ota_input_leg
 * iota for the nmos bias stack
 xlegn vbn ibias vdda vdda sg13_hv_pmos w=4u l=40u
 * a quarter of iota for the input cascodes' gate
@@ -99,3 +98,9 @@ cw13 d2 vssa 2f
 cw14 vbi vssa 2f
 cw15 lead vssa 2f
 .ends
+
+* the ota's own input leg, which alone carries iota; the front end's benches load iota with it
+.subckt ota_input_leg ibias vdda
+* iota's diode (0.5 uA at 27 C), as long as the folding sources that copy it
+xbias ibias ibias vdda vdda sg13_hv_pmos w=4u l=40u
+.ends ota_input_leg
