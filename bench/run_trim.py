@@ -28,15 +28,23 @@ GAP_CYCLES = 64
 STATES = range(1, 6)
 
 
-def deck(header, netlist, temperatures):
-    """The front end at DC in every DEM state at each temperature: a sweep of the board's
-    state source, so that each operating point starts from the last one."""
+TRIM_POINTS_FILE = "trim_points.txt"
+
+
+def deck(header, netlist, temperature):
+    """The front end at DC in every DEM state at the trim points and at temperature. The trim
+    points are one sweep with the temperature inside the state, so that each change of state,
+    which flips the steering's latches, is made once; a third temperature is a sweep of the
+    states of its own, each state from the last one's operating point."""
     lines = ["front end at dc for the trim",
              f".include {header}", f".include {netlist}",
              *model_params.board_includes(),
              ".options method=gear reltol=1e-6",
-             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-    for temperature in temperatures:
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+             f"dc temp {trim.TRIM_LOW_C:g} {trim.TRIM_HIGH_C:g} {trim.TRIM_HIGH_C - trim.TRIM_LOW_C:g} "
+             f"vstate 0 {2 * len(STATES) - 1} 1",
+             f"wrdata {TRIM_POINTS_FILE} v(col) v(rep)"]
+    if temperature not in (trim.TRIM_LOW_C, trim.TRIM_HIGH_C):
         lines += [f"option temp={temperature:g}", f"dc vstate 0 {2 * len(STATES) - 1} 1",
                   f"wrdata {sweep_file(temperature)} v(col) v(rep)"]
     lines += ["quit", ".endc", ".end"]
@@ -47,15 +55,25 @@ def sweep_file(temperature):
     return f"trim_{temperature:g}.txt"
 
 
-def slot_inputs(folder, phase, temperature):
-    """V(col) - V(rep) of each DEM state of a phase at one temperature."""
-    path = os.path.join(folder, sweep_file(temperature))
-    table = read_table(path)
-    states = column(table, "v-sweep", path)
-    if not np.array_equal(states, np.arange(2 * len(STATES))):
-        raise DataError(f"{path}: the states swept are {states.tolist()}, not 0 to {2 * len(STATES) - 1}")
-    window = slice((phase - 1) * len(STATES), phase * len(STATES))
-    return list(column(table, "v(col)", path)[window] - column(table, "v(rep)", path)[window])
+def levels(folder, temperature):
+    """V(col) - V(rep) of the ten DEM states at one temperature, from the trim points' sweep or
+    the temperature's own."""
+    if temperature in (trim.TRIM_LOW_C, trim.TRIM_HIGH_C):
+        path = os.path.join(folder, TRIM_POINTS_FILE)
+        table = read_table(path)
+        points = (trim.TRIM_LOW_C, trim.TRIM_HIGH_C)
+        swept = column(table, "temp-sweep", path)
+        if not np.allclose(swept, np.tile(points, 2 * len(STATES))):
+            raise DataError(f"{path}: the temperatures swept are {swept.tolist()}, not {points} in each state")
+        rows = slice(points.index(temperature), None, 2)
+    else:
+        path = os.path.join(folder, sweep_file(temperature))
+        table = read_table(path)
+        states = column(table, "v-sweep", path)
+        if not np.array_equal(states, np.arange(2 * len(STATES))):
+            raise DataError(f"{path}: the states swept are {states.tolist()}, not 0 to {2 * len(STATES) - 1}")
+        rows = slice(None)
+    return list(column(table, "v(col)", path)[rows] - column(table, "v(rep)", path)[rows])
 
 
 def quantizer_params(inputs):
@@ -73,7 +91,7 @@ def quantizer_params(inputs):
 
 def code_at(folder, temperature, work=None):
     """The model's code from the levels in folder, run in work (by default folder)."""
-    inputs = slot_inputs(folder, 1, temperature) + slot_inputs(folder, 2, temperature)
+    inputs = levels(folder, temperature)
     (_, _, code), = run_model.run(run_model.built("verilator"), "verilator", quantizer_params(inputs), 1,
                                   SLOT_CYCLES, GAP_CYCLES, 1, work=work if work is not None else folder)
     return code
@@ -83,8 +101,7 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     temperature = float(os.environ["SIGNOFF_TEMP"])
     ngspice_run.write_spiceinit(folder)
-    temperatures = sorted({trim.TRIM_LOW_C, trim.TRIM_HIGH_C, temperature})
-    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temperatures)
+    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temperature)
     ngspice_run.run(folder, "trim", text)
 
     low, high = code_at(folder, trim.TRIM_LOW_C), code_at(folder, trim.TRIM_HIGH_C)
