@@ -17,7 +17,7 @@ xotaleg iota vdda ota_input_leg
 xarray col repsink on1 on2 on3 on4 on5 off1 off2 off3 off4 off5 vbn vbc vdda 0 bias_array
 vrep rep repsink 0
 xcol col pc1 pc2 pc3 pc4 pc5 pc6 pc7 pc8 tg rst rs vrst vdda 0 pixel_bank w_sf=2u l_sf=1u
-xrep rep pr1 pr2 pr3 pr4 pr5 pr6 pr7 pr8 tg rst rs vrst vdda 0 pixel_bank w_sf=8u l_sf=4u
+xrep rep pr1 pr2 pr3 pr4 pr5 pr6 pr7 pr8 tg rst rs vrst vdda 0 pixel_bank w_sf=4u l_sf=4u
 xpc1 pc1 0 photodiode
 xpc2 pc2 0 photodiode
 xpc3 pc3 0 photodiode

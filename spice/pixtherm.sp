@@ -1,10 +1,12 @@
 .subckt pixtherm vdda vssa vddd vref col tg rst rs clk run int_reset unit_on4 unit_on3 unit_on2 unit_on1 unit_on0 bit
 + pdc1 pdc2 pdc3 pdc4 pdc5 pdc6 pdc7 pdc8 pdr1 pdr2 pdr3 pdr4 pdr5 pdr6 pdr7 pdr8
 
-* sensing pixels of the column and the replica; the replica's followers have the column's W/L
-* and sixteen times its gate area, so their flicker stays well under the column's own
+* sensing pixels of the column and the replica. The replica's followers have eight times the
+* column's gate area, so their flicker stays well under the column's own, and half its W/L, so
+* REP sits 7 to 18 mV below COL at I and the two phases' inputs lie either side of zero, where
+* the switched input capacitor's load takes the fewest counts
 xcolumn col pdc1 pdc2 pdc3 pdc4 pdc5 pdc6 pdc7 pdc8 tg rst rs vrst vdda vssa pixel_bank w_sf=2u l_sf=1u
-xreplica rep pdr1 pdr2 pdr3 pdr4 pdr5 pdr6 pdr7 pdr8 vssa vdda vdda vrst vdda vssa pixel_bank w_sf=8u l_sf=4u
+xreplica rep pdr1 pdr2 pdr3 pdr4 pdr5 pdr6 pdr7 pdr8 vssa vdda vdda vrst vdda vssa pixel_bank w_sf=4u l_sf=4u
 
 * bias
 xbias vbn vbc iota vcm vrst vdda vssa bias
