@@ -25,40 +25,8 @@ vunit2 unit_on2_d 0 {vddd * (units == 1 ? 0 : 1)}
 vunit3 unit_on3_d 0 {vddd * (units == 1 ? 0 : 1)}
 vunit4 unit_on4_d 0 {vddd * (units == 1 ? 0 : 1)}
 
-* each state is averaged over four whole periods after four of settling; the supply current
-* repeats from period to period there, and steps of at most 5 ns read within 0.05 % of 16
-* periods at 1 ns (failure note 'Run time of the chain')
-.control
-let first = 4 * 488.28125e-9 + 2e-9
-let last = 8 * 488.28125e-9 + 2e-9
-
-alterparam units=1
-alterparam running=1
-reset
-tran 10n 4.2u 0 5n
-let supply = -v(vdda) * i(vsupply_a) * 1e6
-meas tran power_i avg supply from=$&first to=$&last
-set power_i = $&power_i
-
-alterparam units=4
-reset
-tran 10n 4.2u 0 5n
-let supply = -v(vdda) * i(vsupply_a) * 1e6
-meas tran power_4i avg supply from=$&first to=$&last
-set power_4i = $&power_4i
-
-alterparam running=0
-reset
-tran 10n 4.2u 0 5n
-let supply = -v(vdda) * i(vsupply_a) * 1e6
-meas tran power_gap avg supply from=$&first to=$&last
-set power_gap = $&power_gap
-
-* five slots of 3200 counted cycles and five gaps of 64 in each phase
-let analog = (16000 * ($power_i + $power_4i) + 640 * $power_gap) / 32640
-echo power_i_uw = $power_i
-echo power_4i_uw = $power_4i
-echo power_gap_uw = $power_gap
-echo analog_uw = $&analog
-.endc
+* bench/run_power.py runs each state as a deck of its own, with the state's units and running
+* in the .param line above and a transient that ends where its window does: four whole periods
+* after four of settling, where the supply current repeats from period to period; steps of at
+* most 5 ns read within 0.05 % of 16 periods at 1 ns (failure note 'Run time of the chain')
 .end
