@@ -9,6 +9,7 @@ row a figure and one column a corner.
 
 import argparse
 import os
+import re
 import sys
 
 from spicedata import figures as parse_figures
@@ -28,6 +29,7 @@ FIGURES = (
     ("clock path", "timing", "strobe_after_phi2_ns", "strobe after phi2 (ns)"),
     ("clock path", "timing", "bit_before_phi1e_ns", "bit before phi1e (ns)"),
     ("integrator", "timing", "residual_pct", "phi2 residual by sign (%)"),
+    # at vddd 0.95 V, the level_up_delay row's condition
     ("level_up", "level_up", "rise_ns", "clock shifter rising delay (ns)"),
     ("level_up", "level_up", "fall_ns", "clock shifter falling delay (ns)"),
 )
@@ -39,18 +41,28 @@ class CollectError(Exception):
     pass
 
 
+def run_folders(folder, bench, corner):
+    """The bench's run folders at one corner: CORNER, or CORNER with the conditions of a row's
+    at appended as _NAME_VALUE (level_up_delay's typ_vddd_0.95), but never another corner whose
+    name merely begins with this one's (slow_cold_bcs beside slow_cold)."""
+    runs = os.path.join(folder, "spec", bench)
+    if not os.path.isdir(runs):
+        return []
+    condition = re.compile(rf"{re.escape(corner)}(_[a-z][a-z0-9]*_[-+0-9.e]+)*")
+    return [os.path.join(runs, name) for name in sorted(os.listdir(runs))
+            if condition.fullmatch(name) and os.path.isdir(os.path.join(runs, name))]
+
+
 def bench_figures(folder, bench, corner):
     """Printed figures of one bench at one corner; a run that left no folder has none."""
-    run = os.path.join(folder, "spec", bench, corner)
     found = {}
-    if not os.path.isdir(run):
-        return found
-    for name in LOGS:
-        path = os.path.join(run, name)
-        if os.path.exists(path):
-            with open(path, encoding="utf-8", errors="replace") as handle:
-                for key, values in parse_figures(handle.read()).items():
-                    found.setdefault(key, []).extend(values)
+    for run in run_folders(folder, bench, corner):
+        for name in LOGS:
+            path = os.path.join(run, name)
+            if os.path.exists(path):
+                with open(path, encoding="utf-8", errors="replace") as handle:
+                    for key, values in parse_figures(handle.read()).items():
+                        found.setdefault(key, []).extend(values)
     return found
 
 

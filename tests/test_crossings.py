@@ -107,3 +107,16 @@ def test_level_shifter_that_never_switched_fails():
     assert result.returncode == 1
     assert row(result.stdout, "clock shifter rising delay (ns)") == ["0.359", "no figure"]
     assert "clock shifter falling delay (ns) at slow_cold printed no figure" in result.stderr
+
+
+def test_a_rows_conditions_in_the_folder_name_are_read(tmp_path):
+    for name in ("typ_vddd_0.95", "slow_cold", "slow_cold_bcs", "slow_cold_bcs_vddd_0.95"):
+        (tmp_path / "spec" / "level_up" / name).mkdir(parents=True)
+    (tmp_path / "spec" / "level_up" / "typ_vddd_0.95" / "run.log").write_text("rise_ns = 0.5\n")
+    found = [pathlib.Path(path).name for path in crossings.run_folders(tmp_path, "level_up", "typ")]
+    assert found == ["typ_vddd_0.95"]
+    assert crossings.bench_figures(tmp_path, "level_up", "typ") == {"rise_ns": [0.5]}
+    found = [pathlib.Path(path).name for path in crossings.run_folders(tmp_path, "level_up", "slow_cold")]
+    assert found == ["slow_cold"]
+    found = [pathlib.Path(path).name for path in crossings.run_folders(tmp_path, "level_up", "slow_cold_bcs")]
+    assert found == ["slow_cold_bcs", "slow_cold_bcs_vddd_0.95"]
