@@ -295,8 +295,8 @@ from the slot register that is being advanced at the same edge, so the rotation 
 It must fail logic_bench. The measurement code has its tests in tests/test_logic_bench.py, with a
 stand-in model of known bitstreams in tests/cases/logic/.
 
-In run R of the README's results (a clean-clone CI run of commit 9cd4a24 on 2026-12-22) the
-logic bench printed failures = 0 and reset_unknowns = 0. Case 1 counted 8227 and 6283 against
+In run C of the README's results (a clean-clone CI run of commit {C_COMMIT} on 2026-12-22), as
+in the earlier run R of commit 9cd4a24, the logic bench printed failures = 0 and reset_unknowns = 0. Case 1 counted 8227 and 6283 against
 8227.20 and 6282.67 predicted with set A, and 2820 and 14470 against 2819.20 and 14470.40 with
 set B, and case 3 counted 20475 in both phases. The planted fault gave 457 failed checks.
 

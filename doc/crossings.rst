@@ -55,6 +55,14 @@ Corners
      - wcs
      - bcs
      - crossing (passives against transistors)
+   * - sf_cold_high
+     - sf
+     - 3.6
+     - 1.08
+     - -20
+     - wcs
+     - wcs
+     - crossing (the level shifter's strongest contention, design review R25)
    * - typ, slow_hot, fast_cold
      -
      -
@@ -66,15 +74,15 @@ Corners
 
 Each passive crossing is a locked corner with its resistors and capacitors turned, so its
 column differs from that corner's by the passives alone. slow_cold is taken for ss with bcs
-passives because it keeps the least OTA phase margin of the locked corners. With bcs
-passives the rhigh sheet resistance is 1020 instead of 1700 ohm/sq and cap_cmim is 0.9
-instead of 1.1 times typical, so the 150 kohm, 200 fF zero at the OTA output moves about
-twice as high, away from the mirror pole that it is placed to offset. rppd is 18 % lower as
-well, which raises the PTAT bias current at the lowest supply and lowers the column. fast_cold
-is taken for ff with wcs passives because its transistors are the fastest at the highest
-supply, so the loop crosses over highest while the wcs zero sits at its lowest frequency, and
-the wcs rppd lowers the bias current. The HBT corner follows the MOS corner, since no
-block uses a bipolar. vddd reaches only the clock path.
+passives because the OTA's loop there is slowest while the bcs lead network's zero (1 pF of
+cap_cmim through 20 kohm of rppd on the inverting input) moves up, away from the crossover that
+it is placed to lead; rppd is 18 % lower as well, which raises the PTAT bias current at the
+lowest supply and lowers the column. fast_cold is taken for ff with wcs passives because its
+transistors are the fastest at the highest supply, so the loop crosses over highest while the
+wcs zero sits at its lowest frequency, and the wcs rppd lowers the bias current. sf_cold_high
+pairs slow nmos pull-downs in the level shifters with fast pmos latches at the highest analog
+supply, in the cold, with slow_cold's passives. The HBT corner follows the MOS corner, since no
+block uses a bipolar. vddd reaches the clock path and the level shifters.
 
 Benches
 -------
@@ -105,6 +113,11 @@ Benches
      - timing (bench/timing.sp through bench/run_timing.py)
      - strobe after phi2 (late) falls, bit settled before phi1e rises, the virtual ground's
        step left when phi2e opens, by sign
+   * - level_up
+     - level_up (bench/level_up.sp)
+     - the clock shifter's rising and falling delays, loaded by the phase generator, at vddd
+       0.95 V (the level_up_delay row's condition), 50 % of vddd at its input to 50 % of vdda
+       at its output
 
 The front-end testbench stands in for the ratio testbench. The ratio testbench prints only the
 DEM-averaged ratio error and the unit spread, which say nothing of the levels or the sinks'
@@ -123,44 +136,51 @@ Results
 -------
 
 The table below is the output of scripts/crossings.py for the run ``make crossings`` of
-2026-12-21, 19:23 UTC, on the sources of commit 5813736 (run Y), which ran beside the chain's
-checks and finished in about 14 minutes of wall time, two simulations at a time. The timing
-testbench went on past stopped runs at fast_cold and fast_hot_low (twice each) and
-fast_cold_wcs (once), each time with gear. Run X of commit 391fde9, with the timing testbench's
-earlier sixteen periods and its trapezoidal retries, met every row as well.
+2026-12-22, 13:53 UTC, on the sources of commit 6458998 (run E), which ran with nothing else
+beside it and finished in about 6 minutes of wall time, two simulations at a time. The timing
+testbench went on past stopped runs at slow_cold (twice) and sf_cold_high (once), each time
+with gear. The level shifter's delays are at vddd 0.95 V, the level_up_delay row's condition;
+its folders carry that condition in their names. The same command on commit 7e8e3bc ran every
+simulation with the same figures, and its table failed there because the script did not yet
+read those folders.
 
-=============================  =========================  =================  =================  ===================  =================  =================  =================  ===================
-block                          figure                     slow_cold          fast_hot_low       slow_cold_bcs        fast_cold_wcs      typ                slow_hot           fast_cold
-=============================  =========================  =================  =================  ===================  =================  =================  =================  ===================
-bias                           start-up delay (us)        17.1               7.42               12.9                 14.5               11.3               11.5               10.8
-bias                           unit current (nA)          38.5               65                 47.5                 39.9               50.2               52.5               49.2
-ota                            least phase margin (deg)   70.3               65.4               65.3                 68.8               69.2               73.5               64.8
-ota                            crossover in reset (MHz)   12.8               13                 13.5                 14.1               13.2               11.3               14.8
-ota                            DC gain (dB)               96                 84                 93.2                 101                96                 84.3               100
-pixel, pixel_bank, bias_array  delta-V slope (uV/K)       116                118                118                  116                117                116                118
-pixel, pixel_bank, bias_array  curvature (C)              -0.0298 to 0.0609  -0.0362 to 0.0702  -0.0393 to 0.0758    -0.0308 to 0.0618  -0.0332 to 0.0655  -0.0298 to 0.0609  -0.038 to 0.0725
-pixel, pixel_bank, bias_array  column level at 4I (V)     0.719              0.871              0.714                1.05               0.913              0.795              1.05
-comparator                     trip point (mV)            4.57               5.66               4.57                 7.54               6.13               4.88               7.54
-comparator                     decision at 1 mV (ns)      1.44               1.5                1.44                 0.936              1.29               1.89               0.936
-clock path                     strobe after phi2 (ns)     2.2                2.11               1.97                 1.46               1.93               2.94               1.31
-clock path                     bit before phi1e (ns)      5.73               6.34               4.92                 4.08               5.44               8.43               3.55
-integrator                     phi2 residual by sign (%)  0.0789 to 0.0887   0.00154 to 0.0119  -0.00441 to 0.00973  0.0403 to 0.0534   0.00937 to 0.0154  0.0766 to 0.104    -0.00212 to 0.00405
-=============================  =========================  =================  =================  ===================  =================  =================  =================  ===================
+=============================  ================================  =================  ==================  =================  ================  ================  =================  =================  ==================
+block                          figure                            slow_cold          fast_hot_low        slow_cold_bcs      fast_cold_wcs     sf_cold_high      typ                slow_hot           fast_cold
+=============================  ================================  =================  ==================  =================  ================  ================  =================  =================  ==================
+bias                           start-up delay (us)               17.3               7.54                13                 14.6              15.9              11.5               11.7               10.9
+bias                           unit current (nA)                 38.5               65                  47.5               39.9              39.8              50.2               52.5               49.2
+ota                            least phase margin (deg)          78.5               76.5                75.4               78.2              78.3              77.5               79.4               75.1
+ota                            crossover in reset (MHz)          3.44               4.19                4.24               3.78              3.72              3.92               3.33               4.63
+ota                            DC gain (dB)                      106                99.5                106                108               108               105                102                107
+pixel, pixel_bank, bias_array  delta-V slope (uV/K)              123                123                 124                123               123               123                123                123
+pixel, pixel_bank, bias_array  curvature (C)                     -0.0325 to 0.0586  -0.0371 to 0.0665   -0.0415 to 0.0741  -0.0275 to 0.05   -0.03 to 0.0545   -0.0334 to 0.0602  -0.0325 to 0.0586  -0.0354 to 0.0638
+pixel, pixel_bank, bias_array  column level at 4I (V)            0.719              0.871               0.714              1.05              0.988             0.913              0.794              1.05
+comparator                     trip point (mV)                   4.57               5.66                4.57               7.54              7.23              6.13               4.88               7.54
+comparator                     decision at 1 mV (ns)             1.44               1.5                 1.44               0.936             1.12              1.29               1.89               0.936
+clock path                     strobe after phi2 (ns)            2.21               2.11                1.96               1.46              1.63              1.92               2.96               1.31
+clock path                     bit before phi1e (ns)             5.79               6.15                4.98               4.09              4.36              5.41               8.44               3.51
+integrator                     phi2 residual by sign (%)         0.0378 to 0.0403   -0.00101 to 0.0253  -0.0225 to 0.0165  0.0204 to 0.0383  0.0231 to 0.0409  0.0162 to 0.0229   0.0506 to 0.0511   -0.0195 to -0.0141
+level_up                       clock shifter rising delay (ns)   0.703              0.463               0.703              0.389             0.643             0.543              0.765              0.389
+level_up                       clock shifter falling delay (ns)  1.31               1.16                1.31               0.789             1.07              1.1                1.59               0.789
+=============================  ================================  =================  ==================  =================  ================  ================  =================  =================  ==================
 
-In the same run signoff judged the rows that these testbenches print at all seven corners, on
-the schematic (the bias array extracted): bias_startup was met with 17.1 us at worst
-(slow_cold, from the dead state), ota_phase_margin with 64.75 degrees at worst (fast_cold),
-strobe_after_phi2 with 1.31 ns (fast_cold), bit_before_phi1e with 3.55 ns (fast_cold) and
-phi2_settling with 0.104 % (slow_hot). curvature, whose locked row holds at typ only, stayed
-within +-0.076 C at every corner. The curvature of slow_cold and slow_hot is the same because
-the front-end testbench sweeps the temperature itself.
+In the same run signoff judged the rows that these testbenches print at all eight corners, on
+the schematic (the bias array extracted): bias_startup was met with 17.3 us at worst
+(slow_cold, from the dead state), ota_phase_margin with 75.1 degrees at worst (fast_cold),
+ota_gain_vcm, ota_gain_high and ota_gain_low with 99.5, 100.2 and 98.3 dB at worst
+(fast_hot_low), strobe_after_phi2 with 1.31 ns (fast_cold), bit_before_phi1e with 3.51 ns
+(fast_cold), phi2_settling with 0.051 % (slow_hot) and level_up_delay with 1.59 ns (slow_hot).
+curvature, whose locked row holds at typ only, stayed within +-0.075 C at every corner. The
+curvature of slow_cold and slow_hot is the same because the front-end testbench sweeps the
+temperature itself.
 
-No block run here stops working at a crossing, and none misses a row. The passive crossings
-cost the OTA little: its least margin stays at fast_cold, with 65.3 degrees at slow_cold_bcs,
-where the zero moves up, and 68.8 degrees at fast_cold_wcs. The column is lowest at
+No block run here stops working at a crossing, and none misses a row. The OTA keeps 75.4 degrees
+or more at every crossing, with 75.4 at slow_cold_bcs, where the lead network's zero moves up,
+and 78.2 at fast_cold_wcs; its gain stays at 98 dB or more over +-150 mV. The column is lowest at
 slow_cold_bcs (0.714 V at 4I), where the bcs rppd raises the unit current by 24 % over
 slow_cold. The comparator decides within 1.9 ns everywhere, and the clock path keeps at least
-1.3 ns before the strobe and 3.5 ns before phi1e.
+1.3 ns before the strobe and 3.5 ns before phi1e. At sf_cold_high the clock's level shifter
+switches at vddd 0.95 V in 0.64 ns rising and 1.07 ns falling (design review R25).
 
 Open
 ----

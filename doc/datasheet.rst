@@ -14,13 +14,16 @@ temperature.
 The pixels and the analog run from 3.3 V sg13_hv devices, the controller from sg13g2_stdcell at
 1.2 V. The converter uses a switched-capacitor integrator (Cin 50 fF, Cfb 25 fF, Cint 100 fF on
 cap_cmim) around a folded-cascode OTA, a StrongARM comparator with an SR latch and a reference
-multiplexer with the level shifters to and from the controller.
+multiplexer with the level shifters to and from the controller. The OTA's input pair is 2,500 um2
+a device behind input cascodes, for low flicker noise, and a 1 pF and 20 kohm lead network on its
+inverting input keeps the phase margin in the reset state, where the pair's own gate capacitance
+is most of the load.
 
 Every figure below names its source (schematic, extracted array or model) and the run that made
-it. Run R is ``bash .ci/run`` on a fresh clone of commit 9cd4a24 with an empty HOME, on
-2026-12-22, which runs ``make test``: the bias array's layout and the model's builds, then side
-by side the measurement tests, the controller's flow and ``signoff run`` on the IP and on the
-drawn bias array. Both sign-offs gave SIGNOFF PASS. The bias array is simulated as extracted
+it. Run C is ``bash .ci/run`` on a fresh clone of commit {C_COMMIT} with an empty HOME, on
+2026-12-22, which runs ``make test``: the bias array's layout with Magic's full DRC and the
+model's builds, then side by side the measurement tests, the controller's flow and ``signoff
+run`` on the IP and on the drawn bias array. Both sign-offs gave SIGNOFF PASS. The bias array is simulated as extracted
 from its layout in every bench that holds it; the other analog blocks are schematics with the
 kit's junction areas and estimated wire loads. Only ``SIGNOFF PASS`` from ``signoff run`` signs
 the IP off.
@@ -152,7 +155,33 @@ The ones density of a phase is 1/2 + (V(COL) - V(REP))/vref, and the code is
 
     code = ones1 - ones2 = N (kT/q) ln 4 / vref
 
-which is 1911 at 27 C with N = 16,000, or about 6.3 codes a kelvin. The controller's registers,
+which is 1,912 at 27 C (300.15 K) with N = 16,000, or 6.37 codes a kelvin, for ideal followers and no load
+on the lines. The benches give the transfer function of this design (run C):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - quantity
+     - figure
+     - source
+   * - front-end delta-V at 27 C, DEM states averaged, at DC
+     - 36.38 mV (ideal 35.86 mV)
+     - frontend bench, extracted array, typ
+   * - its slope
+     - 123.1 uV/K (ideal 119.5 uV/K)
+     - frontend bench, typ
+   * - code at the corner's temperature, one 16 ms conversion, noise-free mean over 1,000 seeds
+     - 1,796 at typ (27 C), 2,141 at slow_hot (85 C), 1,502 at slow_cold (-20 C), 1,517 at
+       fast_cold (-20 C)
+     - model bench
+   * - sensitivity, least-squares fit over -10 to +10 K about the corner
+     - 6.20 codes/K at typ, 6.12 slow_hot, 6.16 slow_cold, 6.20 fast_cold
+     - model bench
+
+The switched input capacitor draws its charge from the column and replica lines through their
+source resistances, so the conversion sees about 7 % less than the delta-V at DC; the gain error
+is nearly constant over temperature and the two-point trim removes it. The controller's registers,
 its DEM table and its reset state are in the controller's reference (doc/controller.rst), and its
 flow in doc/flow.rst.
 
@@ -169,7 +198,7 @@ at each point carries that conversion's noise into every later reading (design r
 Characteristics
 ---------------
 
-Each row of the specification, with the sign-off's limit, the figure of run R and its source.
+Each row of the specification, with the sign-off's limit, the figure of run C and its source.
 Rows marked project are the design's own.
 
 .. list-table::
@@ -182,43 +211,59 @@ Rows marked project are the design's own.
      - source
    * - curvature, front-end delta-V from a straight line over -20 to 85 C, before trim
      - +-0.8 C (stretch +-0.3 C)
-     - -0.033 to +0.065 C; slope 116.8 uV/K, delta-V 34.16 mV at 27 C
+     - -0.033 to +0.060 C; slope 123.1 uV/K, delta-V 36.38 mV at 27 C
      - schematic front end, extracted array, typ
    * - trim_error, 3 sigma after the two-point trim, DC front end, model quantizer
      - +-1.5 C (stretch +-1.0 C)
-     - -0.38 to +0.48 C, worst fast_cold at 85 C; 30 samples at -20, 30 and 85 C
+     - -0.31 to +0.41 C, worst slow_hot at 85 C; 30 samples at -20, 30 and 85 C
      - schematic front end, extracted array, typ, slow_hot, fast_cold
    * - ratio_error, DEM-averaged 4:1 ratio at 3 sigma
      - +-0.2 %
-     - -0.010 to +0.021 %
+     - -0.008 to +0.018 %
      - extracted array, typ, 30 samples
    * - ota_phase_margin, least of phi2, phi1 and reset
      - at least 60 deg
-     - 64.8 deg (fast_cold, reset); DC gain 96.0 to 100.5 dB
+     - 75.1 deg (fast_cold, reset); 77.5 typ, 79.4 slow_hot, 78.5 slow_cold
+     - schematic, every corner
+   * - OTA DC gain with the phi2 load, output at vcm (project)
+     - at least 80 dB
+     - 101.6 dB (slow_hot); 105.2 typ, 106.3 slow_cold, 107.2 fast_cold
+     - schematic, every corner
+   * - OTA DC gain, output held 150 mV above vcm (project)
+     - at least 80 dB
+     - 102.4 dB (slow_hot); 105.6 typ, 107.0 slow_cold, 107.5 fast_cold
+     - schematic, every corner
+   * - OTA DC gain, output held 150 mV below vcm (project)
+     - at least 80 dB
+     - 100.2 dB (slow_hot); 104.5 typ, 105.3 slow_cold, 106.7 fast_cold
      - schematic, every corner
    * - bias_startup
      - at most 100 us
-     - 17.1 us (slow_cold, from the dead state)
+     - 17.3 us (slow_cold, from the dead state)
      - schematic, every corner
-   * - count_error_typ, each phase against the DC prediction, 32-cycle slots
+   * - count_error_typ, each phase against the DC prediction, 32-cycle slots, through every gap
      - +-4 counts
-     - +0.04 and +1.44
+     - -0.62 and +0.78
      - extracted array and schematic, typ
    * - count_error, every corner
      - +-4 counts
-     - -0.18 to +1.95
+     - -0.62 to +1.59
      - extracted array and schematic, every corner
    * - model_agreement, model less transistors, each phase
      - +-3 counts
-     - -1 to +1
+     - -1 to 0
      - model and transistors, every corner
    * - resolution, one 16 ms conversion
      - at most 0.15 C rms (goal 0.10)
-     - 0.120 to 0.143 C
+     - 0.0989 to 0.1135 C; 1,000 seeds a corner
      - model, noise estimated from .noise, every corner
+   * - resolution within the design's target (project)
+     - at most 0.12 C rms
+     - 0.1135 C (slow_hot)
+     - model, every corner
    * - power at typical
      - at most 160 uW (goal 40)
-     - 53.5 uW: analog 38.5, controller 15.0
+     - {POWER} uW: analog {ANALOG}, controller {CONTROLLER}
      - extracted array and schematic; routed controller
    * - logic_bench, failed checks of the controller's testbench
      - 0
@@ -246,18 +291,66 @@ Rows marked project are the design's own.
      - schematic, every corner
    * - bit settled before phi1e rises (project)
      - at least 1 ns
-     - 3.55 ns (fast_cold)
+     - 3.51 ns (fast_cold)
      - schematic, every corner
    * - virtual ground left when phi2e opens, each sign (project)
      - +-0.5 %
-     - 0.104 % (slow_hot)
+     - 0.051 % (slow_hot)
+     - schematic, every corner
+   * - clock level shifter's delay at vddd 0.95 V (project)
+     - at most 3 ns
+     - 1.59 ns (slow_hot); 1.10 typ, 1.31 slow_cold, 0.79 fast_cold
      - schematic, every corner
 
 The power at typical is the analog supply's average over a conversion, from transients in the
-I, 4I and gap states weighted by 3200 and 64 cycles (38.5 uW), plus the routed controller's
-(15.0 uW: 15.01 uW in slots, 14.56 uW in gaps). The controller's switching comes from a
-gate-level run of its routed netlist on the model's bitstream at typical, with the parasitics
-of the flow, and OpenSTA's report_power at the typical library.
+I, 4I and gap states weighted by 3200 and 64 cycles ({ANALOG} uW), plus the routed controller's
+({CONTROLLER} uW: {CONTROLLER_SLOT} uW in slots, {CONTROLLER_GAP} uW in gaps). The controller's
+switching comes from a gate-level run of its routed netlist on the model's bitstream at typical,
+with the parasitics of the flow, and OpenSTA's report_power at the typical library. The OTA
+draws 12.2 uA at typ (9.2 uA at slow_cold to 12.9 uA at slow_hot), the larger part of the
+analog share.
+
+Settling in phi2
+----------------
+
+The real-number model carries the residual of the virtual ground's step at the end of phi2,
+each sign, from a transient of the integrator alone at the corner, driven by the phase
+generator's edges at that corner and loaded by the front end's lines at their levels and source
+resistances. The timing bench reads the same residual on the whole top (run C).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - model, rising step (%)
+     - model, falling step (%)
+     - timing bench, rising (%)
+     - timing bench, falling (%)
+   * - typ
+     - 0.046
+     - 0.046
+     - 0.016
+     - 0.023
+   * - slow_hot
+     - 0.107
+     - 0.105
+     - 0.051
+     - 0.051
+   * - slow_cold
+     - 0.086
+     - 0.082
+     - 0.038
+     - 0.040
+   * - fast_cold
+     - 0.017
+     - 0.017
+     - -0.014
+     - -0.020
+
+The model's integrator alone leaves about twice the whole top's residual; either is under a
+tenth of a count over a phase, and the model's code moves by one count between its OTA as
+simulated and an ideal one at slow_cold only (ota_shift_c -0.16 C there, 0 elsewhere).
 
 Error budget
 ------------
@@ -276,13 +369,14 @@ root-sum-square.
      - source
    * - curvature
      - 0.37 C
-     - -0.033 to +0.065 C from the best line before trim, 0.08 C after the trim's 1.23
+     - -0.033 to +0.060 C from the best line before trim, 0.07 C after the trim's 1.23
      - schematic front end, typ
    * - OTA gain and settling
      - 0.2 C
      - the model's code moves by 0 to 1 code (0 to 0.16 C) between the OTA as simulated (DC gain
-       96 dB or more, residual at the end of phi2 0.03 % or less in the integrator's own
-       transient) and an ideal one, a shift that is nearly the same at both trim points
+       100 dB or more over +-150 mV, residual at the end of phi2 0.11 % or less in the
+       integrator's own transient) and an ideal one, a shift that is nearly the same at both trim
+       points
      - model, every corner
    * - pixel and replica mismatch
      - 0.7 C
@@ -290,21 +384,21 @@ root-sum-square.
      - schematic front end, 30 samples
    * - DEM residual of the ratio
      - 0.1 C
-     - ratio error 0.021 % at 3 sigma, a gain error of 0.015 % of delta-V, which the two-point
-       trim removes
+     - ratio error 0.018 % at 3 sigma, a gain error of about 0.013 % of delta-V, which the
+       two-point trim removes
      - extracted array, 30 samples
    * - quantization
      - 0.32 C at 3 sigma
-     - 0.30 to 0.38 codes rms a conversion (0.049 to 0.061 C), 0.25 to 0.31 C at 3 sigma after
+     - 0.32 to 0.40 codes rms a conversion (0.052 to 0.065 C), 0.26 to 0.33 C at 3 sigma after
        the trim's 1.68
      - model, every corner
    * - total at DC
      - 1.35 C
-     - trimmed error -0.38 to +0.48 C (mean +- 3 sigma)
+     - trimmed error -0.31 to +0.41 C (mean +- 3 sigma)
      - trim bench
 
 The trim itself, from 16 averaged conversions at each trim point, adds the noise of those
-conversions to every reading; run S (``make trim_noise``) gives it under 'Trim from noisy
+conversions to every reading; run G (``make trim_noise``) gives it under 'Trim from noisy
 conversions'.
 
 Resolution
@@ -312,7 +406,7 @@ Resolution
 
 The resolution row takes one 16 ms conversion (3200-cycle slots, 64-cycle gaps) of the
 real-number model at each corner, on parameters from that corner's block simulations in the same
-run, over 200 seeds. ngspice has no periodic noise analysis and its devices are silent in a
+run, over 1,000 seeds. ngspice has no periodic noise analysis and its devices are silent in a
 transient, so the model's noise is sized from .noise of the front end (COL less REP) and of the
 OTA, with the sampled kT/C of Cin and Cfb, and every noise figure is an estimate. The model prints
 each source's own input-referred noise summed over the counted cycles with every code, and its
@@ -331,51 +425,54 @@ plane over inputs spread across one count of each phase, without noise.
      - fast_cold
    * - quantization
      - 0.064
-     - 0.049
-     - 0.061
-     - 0.056
-     - 0.055
+     - 0.0522
+     - 0.0647
+     - 0.0534
+     - 0.0604
    * - kT/C of Cin and Cfb
-     - 0.047
-     - 0.051
-     - 0.055
-     - 0.047
-     - 0.047
+     - 0.056
+     - 0.0487
+     - 0.0539
+     - 0.0450
+     - 0.0448
    * - OTA, thermal and flicker
-     - 0.04
-     - 0.070
-     - 0.083
-     - 0.065
-     - 0.059
+     - 0.030
+     - 0.0234
+     - 0.0289
+     - 0.0218
+     - 0.0190
    * - front end, COL less REP (followers, unit sinks, white)
-     - 0.079
-     - 0.065
-     - 0.072
-     - 0.061
-     - 0.058
+     - 0.0657
+     - 0.0614
+     - 0.0694
+     - 0.0577
+     - 0.0547
    * - resolution_c, the codes' rms
      - 0.12 (limit 0.15)
-     - 0.128
-     - 0.143
-     - 0.122
-     - 0.120
+     - 0.1059
+     - 0.1135
+     - 0.0989
+     - 0.1017
 
-The front end's allowance is the root-sum-square of the plan's column followers (0.06 C), replica
-followers (0.03 C), unit sinks (0.03 C) and white noise (0.02 C). The OTA's share is over its
-0.04 C allowance at every corner: its input pair has 100 um2 a device, half the area that
-allowance assumed, because a larger pair cost phase margin in reset. The resolution still meets
-the specification's limit at every corner, and misses the 0.10 C goal. Each corner's sensitivity
-(6.15 to 6.20 codes/K) comes from the model's noise-free codes 10 K either side of the corner.
+The allowances split the design's 0.12 C target (scripts/budget.py); the front end's is the
+root-sum-square of column followers (0.054 C), replica followers (0.020 C), unit sinks (0.030 C)
+and white noise (0.010 C). The OTA's input pair of 2,500 um2 a device keeps its share at 0.019 to
+0.029 C. At slow_hot the front end is 0.004 C and the quantization 0.001 C over their
+allowances, and the total is 5.4 % under the target: the resolution meets the specification's
+limit with 24 % to spare at every corner, and misses the 0.10 C goal at typ, slow_hot and
+fast_cold. Each corner's sensitivity (6.12 to 6.20 codes/K) is a least-squares fit over the
+model's noise-free codes at -10, -5, 0, +5 and +10 K about the corner.
 
 Trim from noisy conversions
 ---------------------------
 
-Run S is ``make trim_noise`` on commit 447af9d, on 2026-12-22: the real-number model on each
-corner's block simulations, trimmed at 0 and 65 C from single conversions and from the mean of
-16, over 200 seeds, with the trimmed error taken on the noise-free code at -20, 30 and 85 C. The
-spread is the share that the trim points' noise adds to every later reading (design review R5).
-The noise is sized at the corner's own temperature for all five temperatures, so the figures are
-estimates. The mean is the model's own error after the trim, with noise off at the test points.
+Run G is ``make trim_noise`` on commit 7e8e3bc, on 2026-12-22, finished at 13:48 UTC: the
+real-number model on each corner's block simulations, trimmed at 0 and 65 C from single
+conversions and from the mean of 16, over 200 seeds, with the trimmed error taken on the
+noise-free code at -20, 30 and 85 C. The spread is the share that the trim points' noise adds to
+every later reading (design review R5). The noise is sized at the corner's own temperature for
+all five temperatures, so the figures are estimates. The mean is the model's own error after
+the trim, with noise off at the test points.
 
 .. list-table::
    :header-rows: 1
@@ -389,37 +486,37 @@ estimates. The mean is the model's own error after the trim, with noise off at t
      - 16 averaged, 30 C
      - 16 averaged, 85 C
    * - typ
-     - 0.52
-     - 0.26
-     - 0.59
-     - 0.11
-     - 0.06
-     - 0.12
-   * - slow_hot
-     - 0.55
-     - 0.29
-     - 0.55
-     - 0.13
-     - 0.07
-     - 0.13
-   * - fast_cold
-     - 0.49
-     - 0.26
-     - 0.52
+     - 0.46
+     - 0.22
+     - 0.45
      - 0.10
+     - 0.05
+     - 0.11
+   * - slow_hot
+     - 0.47
+     - 0.22
+     - 0.49
+     - 0.11
      - 0.06
      - 0.11
+   * - fast_cold
+     - 0.39
+     - 0.20
+     - 0.46
+     - 0.09
+     - 0.05
+     - 0.10
 
-The figures are 3 sigma over the seeds, in C. The mean error after the trim lies within -0.13 to
-+0.19 C at every corner and temperature. Trimmed from single conversions, each reading at the
-ends of the range would carry up to 0.59 C at 3 sigma more; with 16 averaged conversions at each
-point this share is 0.10 to 0.13 C, which adds by root-sum-square to the trimmed error at DC of
+The figures are 3 sigma over the seeds, in C. The mean error after the trim lies within -0.14 to
++0.07 C at every corner and temperature. Trimmed from single conversions, each reading at the
+ends of the range would carry up to 0.49 C at 3 sigma more; with 16 averaged conversions at each
+point this share is 0.09 to 0.11 C, which adds by root-sum-square to the trimmed error at DC of
 the characteristics above.
 
 .. figure:: code_spread.png
 
-   The code of one conversion over 200 seeds at each corner, less its rounded mean (model, noise
-   estimated from .noise; run R).
+   The code of one conversion over 1,000 seeds at each corner, less its rounded mean (model,
+   noise estimated from .noise; run C).
 
 Curves
 ------
@@ -427,13 +524,13 @@ Curves
 .. figure:: delta_v.png
 
    Front-end delta-V over temperature with the DEM states averaged, and its distance from the
-   best straight line (schematic front end, extracted array, typ; run R).
+   best straight line (schematic front end, extracted array, typ; run C).
 
 .. figure:: trim_error.png
 
    Error after the two-point trim at 0 and 65 C, front end at DC with the DEM states averaged
    and the model's quantizer, 30 mismatch samples at each temperature and corner, with the mean
-   and 3 sigma (schematic front end, extracted array; run R).
+   and 3 sigma (schematic front end, extracted array; run C).
 
 .. figure:: bias_array_layout.png
 

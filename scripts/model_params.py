@@ -242,16 +242,21 @@ SETTLE_CYCLES = 10
 EDGE_CYCLES = 4
 
 
+def _integrator_preamble(title, header, netlist):
+    """A deck's first lines around the integrator: the corner's models and cells, the analog
+    supply, and the bias block with the wire loads of iota and vcm in the analog top."""
+    return [title, f".include {header}", f".include {netlist}", _include("spice/integrator.sp"),
+            "vdda vdda 0 {vdd}",
+            "xbias vbn vbc iota vcm vrst vdda 0 bias",
+            "cwi iota 0 10f",
+            "cwv vcm 0 20f"]
+
+
 def edges_deck(header, netlist, vdd, vddd):
     """The clock's and run's level shifters and the phase generator at the corner, driving the
     integrator's switches and the reference multiplexer's gates as in the analog top."""
-    lines = ["phase generator edges for the model's parameters",
-             f".include {header}", f".include {netlist}", _include("spice/integrator.sp"),
-             "vdda vdda 0 {vdd}",
+    lines = [*_integrator_preamble("phase generator edges for the model's parameters", header, netlist),
              "vddd vddd 0 {vddd}",
-             "xbias vbn vbc iota vcm vrst vdda 0 bias",
-             "cwi iota 0 10f",
-             "cwv vcm 0 20f",
              "* clock through its source impedance, run high, the integrator held in reset so that its",
              "* summing node has a dc path",
              f"vclock clk_s 0 pulse({vddd:.4g} 0 {PERIOD_NS / 4:.4f}n 1n 1n {PERIOD_NS / 2 - 1:.4f}n {PERIOD_NS:.5f}n)",
@@ -359,12 +364,7 @@ def settling_deck(header, netlist, vdd, edges, front):
     release = RESET_CYCLES * PERIOD_NS + edges["phi1e"][0] - edges["phi1e"][2]
     ramp = edges["phi1e"][2]
     capacitance = front["line_tau_s"] / front["rcol_1"]
-    lines = ["integrator settling for the model's parameters",
-             f".include {header}", f".include {netlist}", _include("spice/integrator.sp"),
-             "vdda vdda 0 {vdd}",
-             "xbias vbn vbc iota vcm vrst vdda 0 bias",
-             "cwi iota 0 10f",
-             "cwv vcm 0 20f",
+    lines = [*_integrator_preamble("integrator settling for the model's parameters", header, netlist),
              f"vcolumn colsource 0 {front['col_1']:.9g}",
              f"rcol colsource col {front['rcol_1']:.6g}",
              f"ccol col 0 {capacitance:.6g}",

@@ -37,7 +37,7 @@ Fix
 
   The nmos halves' charge is only partly taken back by the pmos halves, so the pmos
   halves of the switches at the virtual ground are now 0.6 um wide, twice the nmos
-  width. In run D of the README's results the offset run counted 80 of 160 ones at
+  width. In run D, an earlier clean-clone CI run, the offset run counted 80 of 160 ones at
   typ, slow_hot and slow_cold and 79 at fast_cold, 0.0 and -1.9 mV, and the
   conversion at typ counted 80 and 61 ones against 79.96 and 60.56 predicted.
 

@@ -32,8 +32,8 @@ Fix
     starts, COL less REP lies within 0.03 mV of that state's DC level at every locked
     corner, and the voltage across Cint has moved by -0.29 to -1.03 mV at the OTA's
     output over the 14 periods (slow_hot, at 85 C, the most), about 0.03 counts over a
-    phase's four inner gaps. The same target runs the offset slot (run O of the
-    README's results).
+    phase's four inner gaps. The same target runs the offset slot (run O, on commit
+    d2b1e29).
   * The transients take each pixel bank as one pixel of eightfold devices on one
     photodiode node. Over the first 22.75 periods at typ, run side by side, the folded
     deck took 73.9 CPU seconds against 91.5 for the same 3,540 time points, and over
@@ -63,7 +63,7 @@ Fix
   The drawn array's sign-off runs beside the IP's at the lowest priority, so that the
   chain no longer waits behind its share of the cores.
 
-  In the clean-clone CI run of commit d2b1e29 (run N of the README's results) the
+  In the clean-clone CI run of commit d2b1e29 (run N) the
   conversion took 75,807 to 80,441 time points and 1,761 to 2,226 CPU seconds a corner,
   with 6 to 32 stopped runs, and CI 26.3 minutes; the chain's transients ran from the 4th
   to the 25th minute. The machine's speed moves these figures: with each slot a period

@@ -28,4 +28,4 @@ Fix
   flow beside the sign-off but the whole top's transient still in the model bench, took 37.6
   minutes on a machine whose time points cost 20 to 25 % more than in run P. With every change
   above, run R took 31.2 minutes and run T, on the same work at a faster moment of the
-  machine, 27.9 (the README's results).
+  machine, 27.9 (clean-clone CI runs).
