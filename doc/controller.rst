@@ -2,9 +2,9 @@ Controller
 ==========
 
 The controller (rtl/controller.sv) sequences a conversion, rotates the DEM state and counts the
-comparator's bitstream. It is written for synthesis into sg13g2_stdcell and runs from vddd on the 2.048 MHz
-clock. Its sequencing registers change on the falling edge of clk, while both phases of the
-switched-capacitor integrator are low, and its counters change on the rising edge, after the
+comparator's bitstream. It is written for synthesis into sg13g2_stdcell and runs from vddd on the
+2.048 MHz clock. Its sequencing registers change on the falling edge of clk, while both phases of
+the switched-capacitor integrator are low, and its counters change on the rising edge, after the
 strobe that follows each falling edge has settled the bit.
 
 Ports
@@ -295,8 +295,9 @@ from the slot register that is being advanced at the same edge, so the rotation 
 It must fail logic_bench. The measurement code has its tests in tests/test_logic_bench.py, with a
 stand-in model of known bitstreams in tests/cases/logic/.
 
-In run C of the README's results (a clean-clone CI run of commit {C_COMMIT} on 2026-12-22), as
-in the earlier run R of commit 9cd4a24, the logic bench printed failures = 0 and reset_unknowns = 0. Case 1 counted 8227 and 6283 against
-8227.20 and 6282.67 predicted with set A, and 2820 and 14470 against 2819.20 and 14470.40 with
-set B, and case 3 counted 20475 in both phases. The planted fault gave 457 failed checks.
+In run C of the README's results (a clean-clone CI run of commit db01d46 on 2026-12-22), as in
+the earlier run R of commit 9cd4a24, the logic bench printed failures = 0 and reset_unknowns = 0.
+Case 1 counted 8227 and 6283 against 8227.20 and 6282.67 predicted with set A, and 2820 and 14470
+against 2819.20 and 14470.40 with set B, and case 3 counted 20475 in both phases. The planted
+fault gave 457 failed checks.
 

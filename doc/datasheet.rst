@@ -20,13 +20,13 @@ inverting input keeps the phase margin in the reset state, where the pair's own 
 is most of the load.
 
 Every figure below names its source (schematic, extracted array or model) and the run that made
-it. Run C is ``bash .ci/run`` on a fresh clone of commit {C_COMMIT} with an empty HOME, on
+it. Run C is ``bash .ci/run`` on a fresh clone of commit db01d46 with an empty HOME, on
 2026-12-22, which runs ``make test``: the bias array's layout with Magic's full DRC and the
-model's builds, then side by side the measurement tests, the controller's flow and ``signoff
-run`` on the IP and on the drawn bias array. Both sign-offs gave SIGNOFF PASS. The bias array is simulated as extracted
-from its layout in every bench that holds it; the other analog blocks are schematics with the
-kit's junction areas and estimated wire loads. Only ``SIGNOFF PASS`` from ``signoff run`` signs
-the IP off.
+model's builds, then side by side the measurement tests, the controller's flow and ``signoff run``
+on the IP and on the drawn bias array. Both sign-offs gave SIGNOFF PASS. The bias array is
+simulated as extracted from its layout in every bench that holds it; the other analog blocks are
+schematics with the kit's junction areas and estimated wire loads. Only ``SIGNOFF PASS`` from
+``signoff run`` signs the IP off.
 
 Operating conditions
 --------------------
@@ -155,8 +155,8 @@ The ones density of a phase is 1/2 + (V(COL) - V(REP))/vref, and the code is
 
     code = ones1 - ones2 = N (kT/q) ln 4 / vref
 
-which is 1,912 at 27 C (300.15 K) with N = 16,000, or 6.37 codes a kelvin, for ideal followers and no load
-on the lines. The benches give the transfer function of this design (run C):
+which is 1,912 at 27 C (300.15 K) with N = 16,000, or 6.37 codes a kelvin, for ideal followers and
+no load on the lines. The benches give the transfer function of this design (run C):
 
 .. list-table::
    :header-rows: 1
@@ -263,7 +263,7 @@ Rows marked project are the design's own.
      - model, every corner
    * - power at typical
      - at most 160 uW (goal 40)
-     - {POWER} uW: analog {ANALOG}, controller {CONTROLLER}
+     - 70.9 uW: analog 55.9, controller 15.0
      - extracted array and schematic; routed controller
    * - logic_bench, failed checks of the controller's testbench
      - 0
@@ -303,8 +303,8 @@ Rows marked project are the design's own.
      - schematic, every corner
 
 The power at typical is the analog supply's average over a conversion, from transients in the
-I, 4I and gap states weighted by 3200 and 64 cycles ({ANALOG} uW), plus the routed controller's
-({CONTROLLER} uW: {CONTROLLER_SLOT} uW in slots, {CONTROLLER_GAP} uW in gaps). The controller's
+I, 4I and gap states weighted by 3200 and 64 cycles (55.9 uW), plus the routed controller's
+(15.0 uW: 15.05 uW in slots, 14.59 uW in gaps). The controller's
 switching comes from a gate-level run of its routed netlist on the model's bitstream at typical,
 with the parasitics of the flow, and OpenSTA's report_power at the typical library. The OTA
 draws 12.2 uA at typ (9.2 uA at slow_cold to 12.9 uA at slow_hot), the larger part of the

@@ -3,13 +3,13 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it and who worked from the
 specification and the plan alone. Their findings R1 to R8 came from hand calculation, and R9 to
-R11 from a second reading of the plan. R12 to R18 came from a review of the first landing, and
-R19 to R28 from a review of the second (the drawn array, the model, the controller's flow and the
-datasheet), each hunting one kind of fault in scratch decks, model runs and extractions. The
-last row is a figure of this design within 20 % of its limit. Unless a row names another, its
-figures come from run C of the README's results. Each row gives the failing case as found, its severity,
-what this design does about it, and the test or run that covers it. Where the covering part is
-not built yet, the row says so and the part stands in the open items of the sign-off.
+R11 from a second reading of the plan. R12 to R18 came from a review of the first landing, and R19
+to R28 from a review of the second (the drawn array, the model, the controller's flow and the
+datasheet), each hunting one kind of fault in scratch decks, model runs and extractions. The last
+row is a figure of this design within 20 % of its limit. Unless a row names another, its figures
+come from run C of the README's results. Each row gives the failing case as found, its severity,
+what this design does about it, and the test or run that covers it. Where the covering part is not
+built yet, the row says so and the part stands in the open items of the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +97,7 @@ not built yet, the row says so and the part stands in the open items of the sign
      - The chain bench starts from the operating point. The power bench runs short transients in
        the I, 4I and gap states and weights them by 3200 and 64 cycles.
      - chain bench (prints its time points and CPU seconds), power bench. The conversion took
-       79,280 to 98,420 time points a corner, under the plan's 120,000, and 675 to 816 CPU
+       79,280 to 98,420 time points a corner, under the plan's 120,000, and 696 to 858 CPU
        seconds, under its 15 CPU minutes on this machine; the same time points took 1,665 to
        1,911 CPU seconds in run A on a slower machine of the same kind (failure note 'Run time
        of the chain'), so chain_cpu stays in the open items.
@@ -192,16 +192,16 @@ not built yet, the row says so and the part stands in the open items of the sign
      - serious
      - At typ the conversion now runs through both phases and every gap (R23). At the other
        corners the two phases run side by side from their own operating points, since the
-       integrator is reset at each phase's start, and only the slots run: a later slot starts from its DEM state's
-       operating point for the front end and from the last slot's end for the integrator and the
-       clocked circuit, and `make chain_checks` shows outside CI that COL less REP is within
-       0.03 mV of the next state's DC level where that run starts. The transients take each
-       pixel bank as one pixel of eightfold devices. They integrate with gear, since the
+       integrator is reset at each phase's start, and only the slots run: a later slot starts from
+       its DEM state's operating point for the front end and from the last slot's end for the
+       integrator and the clocked circuit, and `make chain_checks` shows outside CI that COL less
+       REP is within 0.03 mV of the next state's DC level where that run starts. The transients
+       take each pixel bank as one pixel of eightfold devices. They integrate with gear, since the
        trapezoidal rule decided wrongly (failure note 'Trapezoidal ringing in the chain'), and a
-       stopped run is still cut at the last quarter period before a falling edge and gone on
-       with. The trim bench takes only the operating points it needs, and the power and timing
-       benches run shorter (failure note 'Run time of the chain').
-     - CI's wall time in the README: {CI_TIME} minutes in run C, 45.1 in run A on a slower machine
+       stopped run is still cut at the last quarter period before a falling edge and gone on with.
+       The trim bench takes only the operating points it needs, and the power and timing benches
+       run shorter (failure note 'Run time of the chain').
+     - CI's wall time in the README: 20.4 minutes in run C, 45.1 in run A on a slower machine
        of the same kind, with the conversion at typ run through every gap since R23. The rows
        chain_cpu and ci_time stay in the open items.
    * - R17
@@ -239,8 +239,9 @@ not built yet, the row says so and the part stands in the open items of the sign
        resolution_goal stays a stretch row at 0.10 C.
      - Model bench at every corner, rows resolution and resolution_margin:
        0.0989 to 0.1135 C, worst slow_hot (run C). At slow_hot the shares are front end 0.0694,
-       quantization 0.0647, kT/C 0.0539 and OTA 0.0289 C; the front end is 0.004 C and the quantization
-       0.001 C over its allowance there, and the total is within the target.
+       quantization 0.0647, kT/C 0.0539 and OTA 0.0289 C; the front end is 0.004 C and
+       the quantization 0.001 C over its allowance there, and the total is within the
+       target.
        tests/test_resolution_bench.py (the fit, the seed count) and tests/test_budget.py (the
        split). The planted fault with the input pair at a hundredth of its area fails the row.
    * - R20
@@ -251,10 +252,12 @@ not built yet, the row says so and the part stands in the open items of the sign
        generator through its level shifters at the run's corner, and each line's level, source
        resistance and capacitance from the front end at that corner. The model bench prints the
        settled fractions it uses.
-     - Model bench and timing bench at every corner, tests/test_model_params.py. In run C the
-       model's residual at the end of phi2 is 0.017 / 0.017 (fast_cold) to 0.107 / 0.105 (slow_hot) % (rise / fall) and the timing
-       bench's on the whole top -0.014 / -0.020 (fast_cold) to 0.051 / 0.051 (slow_hot) %, both a tenth of a count or less over a phase;
-       the datasheet sets them side by side.
+     - Model bench and timing bench at every corner, tests/test_model_params.py. The model's
+       residual at the end of phi2 is 0.017 and 0.017 % (rise and fall, fast_cold) to 0.107
+       and 0.105 % (slow_hot), and the timing bench's on the whole top -0.014 and -0.020 %
+       (fast_cold) to 0.051 and 0.051 % (slow_hot). The datasheet sets them side by side. The
+       model's code moves by one count at slow_cold and none elsewhere between its OTA as
+       simulated and an ideal one.
    * - R21
      - At slow_hot the OTA's gain fell from 84.3 dB at vcm to 60.8 dB at +150 mV, because the
        fold nodes sat one source-gate drop below vdda and the output cascode left saturation,
@@ -267,10 +270,10 @@ not built yet, the row says so and the part stands in the open items of the sign
        input' and the other OTA notes of this change). The ota bench prints the gain at vcm and
        with the output held 150 mV either side.
      - ota bench at every corner, project rows ota_gain_vcm, ota_gain_high and ota_gain_low (80 dB
-       or more): 101.6 to 107.2 dB at vcm, 102.4 to 107.5 dB at +150 mV and 100.2 to 106.7 dB at -150 mV
-       (run C). Row ota_phase_margin: 75.1 to 79.4 deg, least 75.1 at fast_cold in reset (run C); make crossings:
-       75.1 to 79.4 deg at its eight corners (run E of doc/crossings.rst). The datasheet quotes
-       these gains.
+       or more): 101.6 to 107.2 dB at vcm, 102.4 to 107.5 dB at +150 mV and 100.2 to 106.7 dB at
+       -150 mV (run C). Row ota_phase_margin: 75.1 to 79.4 deg, least 75.1 at fast_cold in reset
+       (run C); make crossings: 75.1 to 79.4 deg at its eight corners (run E of
+       doc/crossings.rst). The datasheet quotes these gains.
    * - R22
      - The front-end and ratio benches drove the unit steering from behavioural sources, hung a
        pmos diode on iota for the OTA and loaded COL less REP with an ideal 9.77 Mohm resistor for
@@ -281,8 +284,8 @@ not built yet, the row says so and the part stands in the open items of the sign
        itself instantiates) sinks iota. The front end at DC carries no resistor: the switched
        input's load is the modulator's, which the chain and the model carry (failure note 'Front
        end at DC slowed by the level shifters and the OTA').
-     - The decks of the frontend, ratio, trim and startup benches, and rows curvature
-       (-0.033 to +0.060 C), trim_error (-0.31 to +0.41 C), ratio_error (-0.008 to +0.018 %) and bias_startup
+     - The decks of the frontend, ratio, trim and startup benches, and rows curvature (-0.033 to
+       +0.060 C), trim_error (-0.31 to +0.41 C), ratio_error (-0.008 to +0.018 %) and bias_startup
        (10.9 to 17.3 us) at their corners (run C). Without the resistor the front end's delta-V at
        27 C is 36.38 mV.
    * - R23
@@ -298,17 +301,18 @@ not built yet, the row says so and the part stands in the open items of the sign
        in the circuit; the reference switches, whose pmos halves never conducted at 0 and 0.3 V,
        are single nmos devices (failure note 'Transients stopped at node vref').
      - Chain bench at typ (through_gaps = 1), rows count_error_typ, count_error and
-       model_agreement: at typ ones 86 and 68, code 18, count_error -0.62 and +0.78 and model_error 0 and 0 in 98,420 time points and 765 CPU seconds,
-       with two stops, none at the change of phase (run C). tests/test_chain_bench.py
-       covers the pieces' bounds and the replay of the controller.
+       model_agreement: at typ ones 86 and 68, code 18, count_error -0.62 and +0.78 and
+       model_error 0 and 0 in 98,420 time points and 790 CPU seconds, with two stops, none at the
+       change of phase (run C). tests/test_chain_bench.py covers the pieces' bounds and the replay
+       of the controller.
    * - R24
      - The README and the datasheet gave 1,911 codes at 27 C and 6.37 codes/K, the unloaded
        ideal.
      - minor
      - Both quote the benches' transfer function with its runs, and the ideal as the ideal.
-     - README and datasheet, 'Conversion': front end delta-V 36.38 mV at 27 C and
-       123.1 uV/K at DC; the model's code 1,796 at 27 C with the switched input's load, and
-       6.12 to 6.20 codes/K at the corners (run C), against the ideal 1,912 (27 C as 300.15 K) and 6.37.
+     - README and datasheet, 'Conversion': front end delta-V 36.38 mV at 27 C and 123.1 uV/K at
+       DC; the model's code 1,796 at 27 C with the switched input's load, and 6.12 to 6.20 codes/K
+       at the corners (run C), against the ideal 1,912 (27 C as 300.15 K) and 6.37.
    * - R25
      - At sf, -20 C and vdda 3.6 V the clock's level_up switched in 4.9 ns at vddd 1.08 V, 55 ns
        at 1.00 V and not at 0.95 V: its pull-downs fought hv cascodes gated from vddd.
@@ -316,9 +320,10 @@ not built yet, the row says so and the part stands in the open items of the sign
      - The shifter's cascodes are 6/0.45 um and its pull-downs 3 um wide, so it switches down to
        vddd 0.85 V (failure notes 'Level shifter hung below 1.08 V' and 'Level shifter with a
        weakened latch').
-     - bench/level_up.sp; project row level_up_delay at vddd 0.95 V (at most 3 ns):
-       0.79 to 1.59 ns at the locked corners (run C); make crossings adds sf_cold_high (sf, -20 C,
-       vdda 3.6 V, vddd 1.08 V) and runs the bench at every crossing: 0.79 to 1.59 ns, 1.07 ns at sf_cold_high (run E).
+     - bench/level_up.sp; project row level_up_delay at vddd 0.95 V (at most 3 ns): 0.79 to 1.59
+       ns at the locked corners (run C); make crossings adds sf_cold_high (sf, -20 C, vdda 3.6 V,
+       vddd 1.08 V) and runs the bench at every crossing: 0.79 to 1.59 ns, 1.07 ns at sf_cold_high
+       (run E).
    * - R26
      - Reordering the array's units keeps LVS matched and the ratio row unchanged: no check sees
        placement.

@@ -80,15 +80,18 @@ def trim_error(spec, output, label):
 
 def code_spread(spec, output, label):
     figure, axes = plt.subplots(figsize=(5.5, 3.8))
+    seeds = set()
     for index, corner in enumerate(CORNERS):
         codes = model_codes(spec / "model" / corner / "codes.txt")
+        seeds.add(len(codes))
         offsets = codes - np.round(codes.mean())
         bins = np.arange(offsets.min() - 0.5, offsets.max() + 1.5)
         axes.hist(offsets, bins=bins, histtype="step", color=f"C{index}",
                   label=f"{corner} (mean {codes.mean():.1f})")
     axes.set_xlabel("code less its rounded mean (codes)")
     axes.set_ylabel("conversions")
-    axes.set_title("Code of one conversion, 200 seeds (model, noise estimated)", fontsize=10)
+    count = " or ".join(f"{number:,}" for number in sorted(seeds))
+    axes.set_title(f"Code of one conversion, {count} seeds (model, noise estimated)", fontsize=10)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     footnote(figure, label)

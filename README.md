@@ -33,7 +33,7 @@ sg13g2_stdcell at 1.2 V (1.08 to 1.32 V), at 2.048 MHz with a 300 mV reference f
 
 ## Results
 
-Every figure below comes from run C, `bash .ci/run` in a fresh clone of commit {C_COMMIT} with an
+Every figure below comes from run C, `bash .ci/run` in a fresh clone of commit db01d46 with an
 empty HOME, on 2026-12-22, unless the row names another run. It runs `make test`: the bias
 array's layout with Magic's full DRC and the model's builds, then side by side the measurement
 tests, the controller's OpenROAD flow and `signoff run` on signoff/pixtherm.toml and on
@@ -56,7 +56,7 @@ out for the IP's users, with the error budget beside them.
 | count_error | within +-4 counts | +1.59 worst (slow_hot, phase 2); slow_hot +0.40 and +1.59, slow_cold +0.11 and +1.42, fast_cold -0.33 and +0.00 | extracted array, every corner |
 | model_agreement | within +-3 counts | -1 to 0; 0 in both phases at typ and fast_cold, -1 in phase 1 at slow_hot and in both at slow_cold | model against the extracted array's chain, every corner |
 | resolution | at most 0.15 C rms (goal 0.10) | 0.1135 worst (slow_hot); 0.1059 typ, 0.0989 slow_cold, 0.1017 fast_cold; 1,000 seeds | model, noise estimated from .noise |
-| power | at most 160 uW (goal 40) | {POWER} uW: analog {ANALOG}, controller {CONTROLLER} | extracted array and schematic, routed controller, typ |
+| power | at most 160 uW (goal 40) | 70.9 uW: analog 55.9, controller 15.0 | extracted array and schematic, routed controller, typ |
 | logic_bench | no failures | 0 failures in six conversions of five cases | controller RTL around the model |
 | logic_reset | no unknown outputs | 0 | controller RTL, Icarus |
 | setup_slack | at least 0 ns | 2.785 ns (slow corner); 3.369 ns fast | routed controller, 5 % derate |
@@ -73,7 +73,7 @@ out for the IP's users, with the error budget beside them.
 | modulator offset (plan, 1 mV) | within +-1 mV | +0.48 typ, +1.80 slow_hot, +0.38 slow_cold, +2.57 fast_cold mV, read from the voltage across Cint, which the virtual ground's capacitance makes an inexact measure; open item modulator_offset | extracted array, every corner, run F |
 
 Both goals beyond the limits are missed and printed as stretch rows: the resolution reaches
-0.099 to 0.114 C against 0.10 C, and the total power {POWER} uW against 40 uW. The resolution is
+0.099 to 0.114 C against 0.10 C, and the total power 70.9 uW against 40 uW. The resolution is
 5.4 % under the project's 0.12 C row at slow_hot, a thin margin that stays an open item. The four
 planted faults were each caught by their row: the OTA's pmos cascodes at 5 um (phase margin 36.3
 to 50.9 deg), the start-up's pull-up gate tied to vdda (no start within 500 us), the OTA's input
@@ -86,39 +86,39 @@ without noise, since the transistors are silent in a transient.
 
 | corner | transistors: ones1, ones2, code | model: ones1, ones2, code | model_error | time points, CPU s, stops |
 |---|---|---|---|---|
-| typ, through every gap | 86, 68, 18 | 86, 68, 18 | 0, 0 | 98,420, 765, 2 |
-| slow_hot, slots only | 84, 62, 22 | 83, 62, 21 | -1, 0 | 79,525, 731, 7 |
-| slow_cold, slots only | 85, 70, 15 | 84, 69, 15 | -1, -1 | 79,280, 675, 4 |
-| fast_cold, slots only | 89, 73, 16 | 89, 73, 16 | 0, 0 | 87,892, 816, 37 |
+| typ, through every gap | 86, 68, 18 | 86, 68, 18 | 0, 0 | 98,420, 790, 2 |
+| slow_hot, slots only | 84, 62, 22 | 83, 62, 21 | -1, 0 | 79,525, 754, 7 |
+| slow_cold, slots only | 85, 70, 15 | 84, 69, 15 | -1, -1 | 79,280, 696, 4 |
+| fast_cold, slots only | 89, 73, 16 | 89, 73, 16 | 0, 0 | 87,892, 858, 37 |
 
-At typ the conversion runs as one transient through both phases and every gap, in pieces of a
-slot and the gap after it, each going on from the node voltages where the last one ended; where
-ngspice gives up, the run goes on from the last quarter period before a falling clock edge that
-it passed, never from an operating point inside the conversion. Its two stops fell inside slots,
-neither at the change of phase. At slow_hot, slow_cold and fast_cold, for CI's time, the two
-phases run side by side and each runs its slots only: a later slot starts from its DEM state's
-operating point for the front end and from the last slot's end for the integrator and the
-clocked circuit. Run F is `make chain_checks` in a clone of commit 7e8e3bc, on 2026-12-22: it
-runs what that start takes as given, outside CI. Where the next slot's run starts, COL less REP lies within 0.013 mV
-of that state's DC level at every corner. Over a gap the voltage across Cint moves by -11.2 to
-+6.7 mV at the OTA's output, against -0.29 to -1.03 mV with the earlier OTA (run O, commit
-d2b1e29). The virtual ground now carries the input pair's gates and the 1 pF lead network, about
-3.6 pF at typ from the ratio of the two moves; it follows vcm, and vcm drifts by about 0.2 mV (typ) in
-a gap while its divider recovers from the switches' kicks, so charge moves between that
-capacitance and Cint. The comparator sees this as a threshold that moves by about a tenth of a
-count, and the conversion at typ, which runs through every gap, counts within 0.78 of its
-prediction. The same capacitance enters the offset slot's reading, which takes the integrator's
-charge from the voltage across Cint: +0.38 to +2.57 mV, over the plan's 1 mV at slow_hot and
-fast_cold, stands open until a reading of the charge itself is built. All transients integrate with
-gear (failure note 'Trapezoidal ringing in the chain').
+At typ the conversion runs as one transient through both phases and every gap, in pieces of a slot
+and the gap after it, each going on from the node voltages where the last one ended; where ngspice
+gives up, the run goes on from the last quarter period before a falling clock edge that it passed,
+never from an operating point inside the conversion. Its two stops fell inside slots, neither at
+the change of phase. At slow_hot, slow_cold and fast_cold, for CI's time, the two phases run side
+by side and each runs its slots only: a later slot starts from its DEM state's operating point for
+the front end and from the last slot's end for the integrator and the clocked circuit. Run F is
+`make chain_checks` in a clone of commit 7e8e3bc, on 2026-12-22: it runs what that start takes as
+given, outside CI. Where the next slot's run starts, COL less REP lies within 0.013 mV of that
+state's DC level at every corner. Over a gap the voltage across Cint moves by -11.2 to +6.7 mV at
+the OTA's output, against -0.29 to -1.03 mV with the earlier OTA (run O, commit d2b1e29). The
+virtual ground now carries the input pair's gates and the 1 pF lead network, about 3.6 pF at typ
+from the ratio of the two moves; it follows vcm, and vcm drifts by about 0.2 mV (typ) in a gap
+while its divider recovers from the switches' kicks, so charge moves between that capacitance and
+Cint. The comparator sees this as a threshold that moves by about a tenth of a count, and the
+conversion at typ, which runs through every gap, counts within 0.78 of its prediction. The same
+capacitance enters the offset slot's reading, which takes the integrator's charge from the voltage
+across Cint: +0.38 to +2.57 mV, over the plan's 1 mV at slow_hot and fast_cold, stands open until
+a reading of the charge itself is built. All transients integrate with gear (failure note
+'Trapezoidal ringing in the chain').
 
-CI's time. Run C took {C_MINUTES} minutes of wall time on 8 cores, within the 30 minutes that CI
-aims at. The sign-off's benches took {C_SPEC} minutes and the planted faults, which run after
-them, {C_FAULTS}. The conversion at typ, the longest serial run, started {C_TYP_START} minutes
-into the sign-off and took {C_TYP_MINUTES} minutes. The machine's speed moves these figures: run A,
+CI's time. Run C took 20.4 minutes of wall time on 8 cores, within the 30 minutes that CI
+aims at. The sign-off's benches took 17.9 minutes and the planted faults, which run after
+them, 2.3. The conversion at typ, the longest serial run, started 3.9 minutes
+into the sign-off and took 13.9 minutes. The machine's speed moves these figures: run A,
 the same command on commit 8cc9c93 on another machine of the same kind, took 45.1 minutes, and
 its conversion 1,728 CPU seconds at typ for 99,152 time points and 1,665 to 1,911 at the other
-corners, against 675 to 816 here for about the same time points. The open items chain_cpu and
+corners, against 696 to 858 here for about the same time points. The open items chain_cpu and
 ci_time stand for that. Run B, on commit a82fd5f here, took 19.9 minutes and failed the power
 row where ngspice gave up just after the power deck's last window (failure note 'Power bench
 stopped at node vref'); the bench now runs each state on its own and again after such a stop.
