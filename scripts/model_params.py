@@ -235,6 +235,10 @@ def ota(folder, header, netlist, vdd):
 
 
 PHASES = ("phi1e", "phi1", "phi2e", "phi2")
+# options added to each try of the edges' and the settling's transients, all of them gear: the
+# kit's transistors can run to NaN a step after a latch's edge, and where that happens moves with
+# the options and the machine (failure note 'Power bench stopped at node vref')
+TRANSIENT_TRIES = ("", "vntol=1e-6 abstol=1e-11", "rshunt=1e12", "reltol=1e-5")
 PERIOD_NS = 488.28125
 RESET_CYCLES = 2
 SETTLE_CYCLES = 10
@@ -325,8 +329,20 @@ def edges_from(path, vdd, period_ns=PERIOD_NS):
     return edges
 
 
+def run_transient(folder, name, text):
+    """Run a transient deck whose figures are read from the files it writes; where ngspice
+    gives up, run it again whole with the next try's options, and fail after the last."""
+    for count, options in enumerate(TRANSIENT_TRIES, start=1):
+        deck = text.replace("\n.control\n", f"\n.options {options}\n.control\n", 1) if options else text
+        try:
+            return ngspice_run.run(folder, name if count == 1 else f"{name}_try{count}", deck)
+        except ngspice_run.SimulationError as error:
+            stopped = error
+    raise stopped
+
+
 def phase_edges(folder, header, netlist, vdd, vddd):
-    ngspice_run.run(folder, "model_edges", edges_deck(header, netlist, vdd, vddd))
+    run_transient(folder, "model_edges", edges_deck(header, netlist, vdd, vddd))
     return edges_from(pathlib.Path(folder) / "model_edges.txt", vdd)
 
 
@@ -397,7 +413,7 @@ def settling(folder, header, netlist, vdd, vddd, front):
     cycles after the first two, as the timing bench reads it on the whole top."""
     folder = pathlib.Path(folder)
     edges = phase_edges(folder, header, netlist, vdd, vddd)
-    ngspice_run.run(folder, "model_settling", settling_deck(header, netlist, vdd, edges, front))
+    run_transient(folder, "model_settling", settling_deck(header, netlist, vdd, edges, front))
     return settling_from(folder / "model_settling.txt", vdd)
 
 

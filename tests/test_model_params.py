@@ -137,3 +137,30 @@ def test_edges_without_a_phase_fail(tmp_path):
     (tmp_path / "flat.txt").write_text("time v(phi1e) v(phi1) v(phi2e) v(phi2)\n0 0 0 0 0\n1e-6 0 0 0 0\n")
     with pytest.raises(model_params.ParameterError):
         model_params.edges_from(tmp_path / "flat.txt", 3.3)
+
+
+def test_a_stopped_transient_runs_again_with_the_next_options(monkeypatch, tmp_path):
+    decks = []
+
+    def fake_run(folder, name, text):
+        decks.append((name, text))
+        if len(decks) < 3:
+            raise model_params.ngspice_run.SimulationError("gave up")
+        return "log", 1.0
+
+    monkeypatch.setattr(model_params.ngspice_run, "run", fake_run)
+    text = "title\n.options method=gear\n.control\ntran 1n 10n\n.endc\n.end\n"
+    assert model_params.run_transient(tmp_path, "model_edges", text) == ("log", 1.0)
+    assert [name for name, _ in decks] == ["model_edges", "model_edges_try2", "model_edges_try3"]
+    assert decks[0][1] == text
+    second = decks[1][1].splitlines()
+    assert second.index(f".options {model_params.TRANSIENT_TRIES[1]}") == second.index(".control") - 1
+
+
+def test_a_transient_that_stops_in_every_try_fails(monkeypatch, tmp_path):
+    def fake_run(folder, name, text):
+        raise model_params.ngspice_run.SimulationError("gave up")
+
+    monkeypatch.setattr(model_params.ngspice_run, "run", fake_run)
+    with pytest.raises(model_params.ngspice_run.SimulationError):
+        model_params.run_transient(tmp_path, "model_settling", ".control\n.endc\n")
