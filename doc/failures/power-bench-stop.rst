@@ -22,3 +22,7 @@ Fix
   whole with the next of four option sets, and the bench prints how many tries
   stopped (analog_stops). At typ on commit a82fd5f with the fix the analog share read
   55.903 uW against 55.927 uW before, in 23 s of wall time instead of 108 s.
+
+  The model's parameters come from two transients of their own, the phase generator's edges
+  and the integrator's settling, which had no way past such a stop either; they now run
+  again whole with the next of four option sets in the same way (scripts/model_params.py).

@@ -121,7 +121,10 @@ its conversion 1,728 CPU seconds at typ for 99,152 time points and 1,665 to 1,91
 corners, against 696 to 858 here for about the same time points. The open items chain_cpu and
 ci_time stand for that. Run B, on commit a82fd5f here, took 19.9 minutes and failed the power
 row where ngspice gave up just after the power deck's last window (failure note 'Power bench
-stopped at node vref'); the bench now runs each state on its own and again after such a stop.
+stopped at node vref'); the bench now runs each state on its own and again after such a stop. Run
+H, the same command on commit 1e9b703, whose one change beyond the documents is that the model's
+edges and settling transients also run again after such a stop, gave the same verdicts and every
+figure of run C, in 20.7 minutes.
 
 The co-simulated controller is named by its path from the run folder, which ngspice's lowercasing
 of d_cosim's arguments keeps. A clone of commit 0058dc6 under /tmp/CapitalCheckout/MiyoPixtherm
