@@ -54,11 +54,9 @@ def deck_text(header, netlist, state, options, step_ns):
     absolute, the state's units and running, this try's options and a transient to the end of
     the window."""
     units, running = STATES[state]
-    lines = DECK.read_text().splitlines()
-    body = [re.sub(r"^\.include (\S+)", lambda match: f".include {ROOT / match.group(1)}", line)
-            for line in lines[1:] if line.strip() != ".end"]
+    title, *body = ngspice_run.bench_deck(DECK, header, netlist).splitlines()
     body = [re.sub(r"\bunits=\d+ running=\d+", f"units={units} running={running}", line)
-            if line.startswith(".param") else line for line in body]
+            if line.startswith(".param") else line for line in body if line.strip() != ".end"]
     added = [f".options {options}"] if options else []
     first, last = WINDOW
     control = [
@@ -70,8 +68,7 @@ def deck_text(header, netlist, state, options, step_ns):
         ".endc",
         ".end",
     ]
-    return "\n".join([f"{lines[0]}, {state} state", f".include {header}", f".include {netlist}"]
-                     + body + added + control) + "\n"
+    return "\n".join([f"{title}, {state} state"] + body + added + control) + "\n"
 
 
 def state_uw(log, name):

@@ -47,11 +47,8 @@ class BenchError(Exception):
 def deck_text(header, netlist, options, start=0.0, initial=()):
     """The deck from start (s) to STOP with the models and cells included, its own includes made
     absolute, the node voltages to start from, and the options of this try."""
-    lines = DECK.read_text().splitlines()
-    body = [re.sub(r"^\.include (\S+)", lambda match: f".include {ROOT / match.group(1)}", line)
-            for line in lines[1:] if line.strip() != ".end"]
     body = [re.sub(r"\bstart=0\b", f"start={start:.9g}", line) if line.startswith(".param") else line
-            for line in body]
+            for line in ngspice_run.bench_deck(DECK, header, netlist).splitlines() if line.strip() != ".end"]
     added = [f".options {options}"] if options else []
     control = [
         *initial,
@@ -68,7 +65,7 @@ def deck_text(header, netlist, options, start=0.0, initial=()):
         ".endc",
         ".end",
     ]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + body + added + control) + "\n"
+    return "\n".join(body + added + control) + "\n"
 
 
 def cut_point(start, failed_at):
