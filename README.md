@@ -124,9 +124,9 @@ row where ngspice gave up just after the power deck's last window (failure note 
 stopped at node vref'); the bench now runs each state on its own and again after such a stop. Run
 H, the same command on commit 1e9b703, whose one change beyond the documents is that the model's
 edges and settling transients also run again after such a stop, gave the same verdicts and every
-figure of run C, in 20.7 minutes. Run J, the same command on commit 9e6efd2, whose one further change
-builds the power and timing benches' decks through the shared deck reader with the same text,
-gave the same verdicts and figures in 22.6 minutes.
+figure of run C, in 20.7 minutes. Run J, the same command on commit 9e6efd2, whose one further
+change builds the power and timing benches' decks through the shared deck reader with the same
+text, gave the same verdicts and figures in 22.6 minutes.
 
 The co-simulated controller is named by its path from the run folder, which ngspice's lowercasing
 of d_cosim's arguments keeps. A clone of commit 0058dc6 under /tmp/CapitalCheckout/MiyoPixtherm
